@@ -1,0 +1,82 @@
+* ============================================================================
+* modulator.spice    second-order CT delta-sigma modulator with FIR-DAC
+* ============================================================================
+
+.subckt modulator VDD VSS CLK RST_N IBIAS TRIM0 TRIM1 TRIM2 BS BSCLK V1P V1M V2
+
+* ----------------------------------------------------------------------------
+* Bias and references
+* ----------------------------------------------------------------------------
+Xbias VDD VSS IBIAS IB1 IB2 VCM1 VREF2 bias
+
+* ----------------------------------------------------------------------------
+* Bridge with the embedded DAC
+* ----------------------------------------------------------------------------
+* A TRIM bit of 1 puts its segment in, so the shorting switch gets its inverse.
+Xtrim0 TS0 TRIM0 VDD VSS sg13g2_inv_1
+Xtrim1 TS1 TRIM1 VDD VSS sg13g2_inv_1
+Xtrim2 TS2 TRIM2 VDD VSS sg13g2_inv_1
+Xcore  VDD VSS X Y TS0 TS1 TS2 S1 S2 S3 S4 J1 J2 J3 J4 VT bridge_core
+
+* ----------------------------------------------------------------------------
+* First integrator
+* ----------------------------------------------------------------------------
+* X takes the DAC current, so it goes to the inverting input: a tap that
+* turns on pulls V1P down and V1 = V1P - V1M falls.
+Xota1 VDD VSS IB1 Y X V1P V1M VCM1 ota1
+
+* 24 pF a side keeps the fast_hot step of 2 Iu over one cycle under 0.3 V
+Xc1p  V1P X cap_cmim w=126.5e-6 l=126.5e-6 m=1
+Xc1m  V1M Y cap_cmim w=126.5e-6 l=126.5e-6 m=1
+
+* reset shorts C1 so ota1 starts from its common mode
+Xrst1p VDD VSS X V1P RST RSTB tgate
+Xrst1m VDD VSS Y V1M RST RSTB tgate
+
+* ----------------------------------------------------------------------------
+* Second integrator, passive sum and quantizer
+* ----------------------------------------------------------------------------
+Xsc  VDD VSS IB2 V1P V1M VCM1 VREF2 P0 P0B P1 P1B EV EVB RST RSTB B1 B2 B3 B4 SP SM V2
++    sc_integrator
+Xcmp VDD VSS P3 SP SM DECISION DECISIONB comparator
+
+* ----------------------------------------------------------------------------
+* Phases, delay line and DAC drivers
+* ----------------------------------------------------------------------------
+Xphase VDD VSS CLK RST_N P0 P1 P2 P3 P0B P1B P2B P3B EV EVB phase_gen
+Xfir   VDD VSS P3B RST_N DECISION B1 B2 B3 B4 B1B B2B B3B B4B S1 S2 S3 S4 J1 J2 J3 J4 BS
++      fir_dac
+
+* reset, active high, for the integrator switches
+Xrstn RST  RST_N VDD VSS sg13g2_inv_1
+Xrstp RSTB RST   VDD VSS sg13g2_inv_1
+
+* the decimator samples BS at the start of P1, half a phase after it settled
+Xbsclk BSCLK P1 VDD VSS sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+* 10 pF holds the logic's switching charge off the bridge supply.
+Xdecap VDD VSS cap_cmim w=81.6e-6 l=81.6e-6 m=1
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Routes from the core to ota1 and from ota1 to the SC stage, 2 fF per 10 um.
+Cwx  X   VSS 60f
+Cwy  Y   VSS 60f
+Cw1p V1P VSS 40f
+Cw1m V1M VSS 40f
+Cws1 S1  VSS 30f
+Cws2 S2  VSS 30f
+Cws3 S3  VSS 30f
+Cws4 S4  VSS 30f
+Cwj1 J1  VSS 30f
+Cwj2 J2  VSS 30f
+Cwj3 J3  VSS 30f
+Cwj4 J4  VSS 30f
+Cwsp SP  VSS 10f
+Cwsm SM  VSS 10f
+.ends modulator
+

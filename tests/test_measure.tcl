@@ -1,0 +1,76 @@
+# ============================================================================
+# test_measure.tcl    tests of the conversion measurements
+# ============================================================================
+
+source [file join [file dirname [info script]] harness.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# ----------------------------------------------------------------------------
+# Balance
+# ----------------------------------------------------------------------------
+
+# i(k) = -2.1 uA + 1.0 uA k crosses zero at k = 2.1, mu = 0.525
+check_near "balance" [measure::balance_mu -2.1e-6 1.9e-6] 0.525 1e-9
+# a swapped pair of currents gives 1 - mu, not mu
+check_near "balance swapped" [measure::balance_mu 1.9e-6 -2.1e-6] 0.475 1e-9
+# a DAC of twice the strength halves mu
+check_near "balance double DAC" [measure::balance_mu -2.1e-6 5.9e-6] 0.2625 1e-9
+check_error "balance with no DAC" {measure::balance_mu 1e-6 1e-6}
+check_error "balance garbled" {measure::balance_mu nan 1e-6}
+check_error "balance missing" {measure::balance_mu "" 1e-6}
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+
+check_equal "trim ascending" [measure::pick_trim {0.30 0.40 0.51 0.62 0.70} 0.525] 2
+check_equal "trim descending" [measure::pick_trim {0.70 0.62 0.51 0.40 0.30} 0.525] 2
+check_equal "trim above all" [measure::pick_trim {0.1 0.2 0.3} 0.525] 2
+check_equal "trim tie takes lower" [measure::pick_trim {0.5 0.55} 0.525] 0
+check_error "trim empty" {measure::pick_trim {} 0.525}
+check_error "trim garbled" {measure::pick_trim {0.1 x 0.3} 0.525}
+
+# ----------------------------------------------------------------------------
+# Density and error
+# ----------------------------------------------------------------------------
+
+check_near "density" [measure::density 8601 128] 0.52496 1e-5
+check_near "density full" [measure::density 16384 128] 1.0 1e-12
+check_error "density above full scale" {measure::density 16385 128}
+check_error "density negative" {measure::density -1 128}
+check_error "density zero length" {measure::density 10 0}
+check_near "error" [measure::error_pct_fs 0.5280 0.5250] 0.3 1e-9
+check_near "error other sign" [measure::error_pct_fs 0.5220 0.5250] 0.3 1e-9
+check_error "error garbled" {measure::error_pct_fs abc 0.5}
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+# 40 uA for the first half, 0 for the second: 20 uA on average at 1.2 V
+set rows {{0 40e-6} {1e-6 40e-6} {1e-6 0} {2e-6 0}}
+check_near "power half duty" [measure::average_power_uw $rows 1.2 0 2e-6] 24.0 1e-6
+check_near "power first half" [measure::average_power_uw $rows 1.2 0 1e-6] 48.0 1e-6
+# a ramp from 0 to 10 uA averages 5 uA
+set ramp {{0 0} {1e-6 10e-6}}
+check_near "power ramp" [measure::average_power_uw $ramp 1.0 0 1e-6] 5.0 1e-6
+check_error "power window outside data" {measure::average_power_uw $ramp 1.0 0 2e-6}
+check_error "power empty window" {measure::average_power_uw $ramp 1.0 1e-6 1e-6}
+
+set rows [measure::read_wrdata [file join $cases supply_current.txt] 2]
+check_near "power from file" [measure::average_power_uw $rows 1.2 0 4e-6] 30.0 1e-6
+check_error "wrdata missing" {measure::read_wrdata [file join $cases no_such_file.txt] 2}
+check_error "wrdata garbled" {measure::read_wrdata [file join $cases garbled_wrdata.txt] 2}
+
+# ----------------------------------------------------------------------------
+# Swing
+# ----------------------------------------------------------------------------
+
+check_near "swing high side" [measure::swing 0.85 0.45 0.75 0.40 0.6] 0.25 1e-12
+check_near "swing low side" [measure::swing 0.75 0.40 0.85 0.45 0.6] 0.25 1e-12
+check_near "swing below" [measure::swing 0.70 0.30 0.65 0.50 0.6] 0.30 1e-12
+check_error "swing swapped extremes" {measure::swing 0.45 0.85 0.75 0.40 0.6}
+check_error "swing garbled" {measure::swing 0.85 x 0.75 0.40 0.6}
+
+finish
