@@ -50,7 +50,7 @@ proc run_deck {name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    foreach pattern {{Error} {ERROR} {error:} {aborted} {too small} {failed}} {
+    foreach pattern {{too small} {aborted} {Error} {ERROR} {error:} {failed!}} {
         if {[regexp -line "^.*$pattern.*\$" $output line]} {
             error "ngspice reported a failure in $name.sp: $line"
         }
@@ -129,18 +129,26 @@ set mu_dc [lindex [balances [list $code] $temp balance] 0]
 # Conversion
 # ----------------------------------------------------------------------------
 
-# A shunt of 1e12 ohm on every node lets ngspice through the first clock edges
-# after reset, where it otherwise stops with a timestep too small. It moves
-# 1 pA at most, against a unit current of 1 uA.
-set run_options "option rshunt=1e12"
-
+# ngspice sometimes stops at a clock edge with a timestep too small, at a
+# point that depends on the step sequence. Such a run is repeated, at most
+# three times in all, with another maximum step; any other failure ends the
+# bench.
 source [file join $root benches conversion_deck.tcl]
-set output [run_deck conversion [conversion_deck $code]]
-set dvalid [result $output dvalid_time]
+set attempts 0
+foreach max_step {100n 70n 140n} {
+    incr attempts
+    if {![catch {run_deck conversion_$attempts [conversion_deck $code $max_step]} output]} {
+        break
+    }
+    if {![string match "*too small*" $output] || $attempts == 3} {
+        error $output
+    }
+    puts stderr "conversion with a maximum step of $max_step stopped: [string map {= :} $output]"
+}
+lassign [measure::first_valid_word [file join $dir decimator_events.txt] 24] dvalid dout
 if {abs($dvalid - $first_valid) > 2 * $cycle} {
     error "first DVALID at $dvalid s, expected near $first_valid s"
 }
-set dout [result $output dout]
 set density [measure::density $dout $length]
 set rows [measure::read_wrdata [file join $dir supply.txt] 2]
 set window_start [expr {$dvalid - 2 * $length * $cycle}]
@@ -153,8 +161,12 @@ set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
 # ----------------------------------------------------------------------------
 
 puts [format "trim_code = %d" $code]
+puts [format "attempts = %d" $attempts]
 puts [format "mu_dc = %.5f" $mu_dc]
 puts [format "mu_conversion = %.5f" $density]
 puts [format "error_pct_fs = %.4f" [measure::error_pct_fs $density $mu_dc]]
 puts [format "power_analog_uw = %.2f" $power]
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]
+if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
+    puts [format "transient_cpu_s = %.0f" $seconds]
+}

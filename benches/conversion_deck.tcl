@@ -7,15 +7,16 @@
 # ----------------------------------------------------------------------------
 # The supply ramps with RST_N low, so start-up of the whole chain is part of
 # every run. Every signal input reaches the IP through a source resistance and
-# with finite edges. The supply has no series resistance, because any such
-# resistance stopped ngspice with a timestep too small at the first clock
-# edges after reset.
+# with finite edges. The supply has no series resistance, and clock and reset
+# edges are 0.2 ns, because a supply resistance or 2 ns edges stopped ngspice
+# with a timestep too small at clock edges after reset.
 
 # ----------------------------------------------------------------------------
 # Decimator under d_cosim
 # ----------------------------------------------------------------------------
-# LEN is tied through the digital bridge; DOUT comes back through dac_bridge
-# and is read bit by bit just after the first DVALID.
+# LEN is tied through the digital bridge. DVALID and DOUT stay digital and
+# are written out with eprint, because 25 dac_bridge outputs stopped ngspice
+# with a timestep too small at clock edges.
 
 proc length_nodes {} {
     set nodes [list]
@@ -25,46 +26,26 @@ proc length_nodes {} {
     return $nodes
 }
 
+proc decimator_outputs {} {
+    set outputs [list dvalid_d]
+    for {set bit 23} {$bit >= 0} {incr bit -1} { lappend outputs dout_d$bit }
+    return $outputs
+}
+
 proc decimator_lines {} {
     set digital [list]
-    set analog [list]
     for {set bit 11} {$bit >= 0} {incr bit -1} { lappend digital len_d$bit }
-    set outputs [list dvalid_d]
-    set levels [list dvalid]
-    for {set bit 23} {$bit >= 0} {incr bit -1} {
-        lappend outputs dout_d$bit
-        lappend levels dout$bit
-    }
     set half [expr {$::vdd / 2.0}]
     return "
 Adigital \[[length_nodes] bs rst_n bsclk\] \[$digital bs_d rst_n_d bsclk_d\] to_digital
 .model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=1n fall_delay=1n)
-Adecimator \[$digital bs_d rst_n_d bsclk_d\] \[$outputs\] decimator_model
+Adecimator \[$digital bs_d rst_n_d bsclk_d\] \[[decimator_outputs]\] decimator_model
 .model decimator_model d_cosim simulation=\"ivlng\" sim_args=\[\"$::root/build/rtl/decimator_cosim.vvp\"\]
-Aanalog \[$outputs\] \[$levels\] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=$::vdd t_rise=1n t_fall=1n)
 "
 }
 
-proc decimator_saves {} {
-    set saves "v(dvalid)"
-    for {set bit 0} {$bit < 24} {incr bit} { append saves " v(dout$bit)" }
-    return $saves
-}
-
 proc decimator_control {} {
-    set half [expr {$::vdd / 2.0}]
-    set text "meas tran dvalid_time when v(dvalid)=$half rise=1\n"
-    append text "let read_time = dvalid_time + 100n\n"
-    append text "set read_time = \"\$&read_time\"\n"
-    append text "let dout = 0\n"
-    for {set bit 0} {$bit < 24} {incr bit} {
-        append text "meas tran dout_level$bit find v(dout$bit) at=\$read_time\n"
-        append text "let dout = dout + (dout_level$bit gt $half) * [expr {1 << $bit}]\n"
-    }
-    append text "echo \"dvalid_time = \$&dvalid_time\"\n"
-    append text "echo \"dout = \$&dout\"\n"
-    return $text
+    return "eprint [decimator_outputs] > $::dir/decimator_events.txt\n"
 }
 
 proc swing_echoes {} {
@@ -75,10 +56,10 @@ proc swing_echoes {} {
     return $lines
 }
 
-proc conversion_deck {code} {
+proc conversion_deck {code max_step} {
     set vdd $::vdd
     set stop [expr {$::first_valid + 4e-6}]
-    set rise [expr {$::reset_release + 2e-9}]
+    set rise [expr {$::reset_release + 0.2e-9}]
     set root $::root
     set text "* one conversion
 .include $::header
@@ -89,7 +70,7 @@ proc conversion_deck {code} {
 
 * supply, clock, reset and bias
 Vsupply vdd  0 PWL(0 0 $::ramp $vdd)
-Vclock  clkd 0 PULSE(0 $vdd 0 2n 2n 248n 500n)
+Vclock  clkd 0 PULSE(0 $vdd 0 0.2n 0.2n 249.8n 500n)
 Rclock  clkd clk 1k
 Vreset  rstd 0 PWL(0 0 $::reset_release 0 $rise $vdd)
 Rreset  rstd rst_n 1k
@@ -104,11 +85,10 @@ Xmod vdd 0 clk rst_n ibias trim0 trim1 trim2 bs bsclk v1p v1m v2 modulator
 Cbs    bs    0 10f
 Cbsclk bsclk 0 10f
 [decimator_lines]
-.save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply) v(bs) v(bsclk) v(rst_n) [decimator_saves]
-.tran 5n $stop
+.save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply) v(bs) v(bsclk) v(rst_n)
+.tran 10n $stop 0 $max_step
 
 .control
-$::run_options
 run
 rusage totiter traniter tranpoints totanalysis
 meas tran v1p_high max v(v1p) from=$::reset_release to=$::first_valid

@@ -181,7 +181,7 @@ let ratio     = 1/16
 let step_p    = vb2 - va2
 let step_m    = vb6 - va6
 let step_gain = (step_p - step_m)/(2*u1*ratio)
-let step_error_pct = 100*(step_gain - 1)
+let step_error_pct = 100*abs(step_gain - 1)
 let step_offset_mv = 1e3*(step_p + step_m)/2
 
 * ----------------------------------------------------------------------------

@@ -173,3 +173,46 @@ proc measure::swing {high_p low_p high_m low_m common} {
     }
     return [expr {max($high_p - $common, $common - $low_p, $high_m - $common, $common - $low_m)}]
 }
+
+# ----------------------------------------------------------------------------
+# Decimator output from ngspice eprint
+# ----------------------------------------------------------------------------
+# The table lists the event time and then DVALID and DOUT, most significant
+# bit first, each as a level and a strength (1s, 0s, Ur). The word is read on
+# the first row where DVALID is 1, since both change on the same clock edge.
+
+proc measure::first_valid_word {path bits} {
+    if {![file readable $path]} {
+        error "no decimator events in $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set rows 0
+    foreach line $lines {
+        set fields [string trim $line]
+        if {$fields eq "" || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        if {[llength $fields] != $bits + 2} {
+            error "event row with [llength $fields] fields, expected [expr {$bits + 2}]: $line"
+        }
+        incr rows
+        set levels [list]
+        foreach field [lrange $fields 1 end] {
+            set level [string index $field 0]
+            if {$level ne "0" && $level ne "1"} {
+                error "unknown level '$field' at [lindex $fields 0] s"
+            }
+            lappend levels $level
+        }
+        if {[lindex $levels 0] == 1} {
+            set word 0
+            foreach level [lrange $levels 1 end] {
+                set word [expr {2 * $word + $level}]
+            }
+            return [list [lindex $fields 0] $word]
+        }
+    }
+    error "DVALID never rose in $rows event rows of $path"
+}

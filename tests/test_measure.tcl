@@ -73,4 +73,20 @@ check_near "swing below" [measure::swing 0.70 0.30 0.65 0.50 0.6] 0.30 1e-12
 check_error "swing swapped extremes" {measure::swing 0.45 0.85 0.75 0.40 0.6}
 check_error "swing garbled" {measure::swing 0.85 x 0.75 0.40 0.6}
 
+# ----------------------------------------------------------------------------
+# Decimator events
+# ----------------------------------------------------------------------------
+
+# DVALID rises at 596.0055 us with DOUT 1011 (11); the row before holds 1000
+set result [measure::first_valid_word [file join $cases decimator_events.txt] 4]
+check_near "first valid time" [lindex $result 0] 5.960055e-4 1e-12
+check_equal "first valid word" [lindex $result 1] 11
+check_error "events with unknown bit" \
+    {measure::first_valid_word [file join $cases decimator_events_unknown.txt] 4}
+check_error "events with a short row" \
+    {measure::first_valid_word [file join $cases decimator_events_short.txt] 4}
+check_error "events without DVALID" \
+    {measure::first_valid_word [file join $cases decimator_events_never.txt] 4}
+check_error "events missing" {measure::first_valid_word [file join $cases no_events.txt] 4}
+
 finish
