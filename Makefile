@@ -12,7 +12,7 @@ NETLISTS     := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 TESTS        := $(wildcard tests/test_*.tcl)
 CORNER       ?= typ
 
-.PHONY: all conversion netlists rtl test check pending clean
+.PHONY: all conversion conversion-full netlists rtl test check pending clean
 
 # ----------------------------------------------------------------------------
 # One conversion at typical
@@ -22,6 +22,13 @@ all: conversion
 
 conversion: netlists rtl
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+# The whole conversion needs more than the 20 minutes that CI allows it, so
+# this copy of the configuration lets it run for up to 100.
+conversion-full: netlists rtl
+	@mkdir -p $(BUILD)/full
+	sed 's/^minutes = 20$$/minutes = 100/' $(CONFIG) > $(BUILD)/full/conversion_full.toml
+	set -o pipefail; signoff sim $(BUILD)/full/conversion_full.toml conversion --corner $(CORNER) | tee $(BUILD)/full/$(CORNER).log
 
 # ----------------------------------------------------------------------------
 # Leaf netlists

@@ -26,14 +26,16 @@ listed in the following table.
      - high
      - The loop model uses the real timing (0.25 and 0.75 of a DAC value to the next two
        samples) and is run over Iu T/C1 from 0.7 to 1.5 of typical with mu from 0.1 to 0.9.
-     - ``tests/test_loop_model.tcl``; the conversion bench at all five corners.
+     - ``tests/test_loop_model.tcl``; the conversion bench at all five corners, which does not
+       complete yet (open item).
    * - R2
      - With the latch as tap 0 the DAC edge moves with the comparator's resolve time, and
        without b[n-4] the compensation cannot reach a plain second-order noise transfer.
      - medium
      - Four flip-flops after the latch on the end-of-P3 edge, compensation from b[n-1] to
        b[n-4].
-     - ``xschem/fir_dac.sch`` has four flip-flops; conversion_typ.
+     - ``xschem/fir_dac.sch`` has four flip-flops, and the timing bench checks their shift
+       order; conversion_typ (open item).
    * - R3
      - The OTA benches close their loops only through integrating capacitors, so offset times
        gain rails the outputs and gain is read at a clipped point.
@@ -47,13 +49,15 @@ listed in the following table.
      - medium
      - RST_N shorts C1 and C2 and presets the delay line to 1010.
      - Every conversion run starts from a supply ramp with RST_N low; the own row
-       integrator_swing holds V1 within 0.3 V of its common mode until the first DVALID.
+       integrator_swing holds V1 within 0.3 V of its common mode until the first DVALID (open
+       item with the conversion).
    * - R5
      - Releasing loop and decimator together made the first DVALID cover a half window that
        includes the settling cycles.
      - medium
      - A 32-cycle settle counter, and DVALID held until two comb outputs have passed.
-     - Decimator bench reset cases; conversion_typ judged at the first DVALID.
+     - Decimator bench reset cases; the conversion bench checks that the first DVALID comes
+       288 cycles after reset.
    * - R6
      - A one-bit-short decimator register is invisible at LEN 128 and 2500.
      - low
@@ -68,7 +72,7 @@ listed in the following table.
      - C1 = 20 pF lets ota1 swing 0.34 V at fast_hot.
      - medium
      - C1 is 24 pF per side.
-     - Conversion at fast_hot with the integrator_swing row.
+     - Conversion at fast_hot with the integrator_swing row (open item with the conversion).
    * - R9
      - Ota1 noise was rated at 1.7 mK per uV instead of 0.83 mK.
      - low

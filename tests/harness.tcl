@@ -19,6 +19,10 @@ proc check {name condition} {
     report $ok $name "($condition)"
 }
 
+proc expect {name value} {
+    report [expr {[string is boolean -strict $value] && $value}] $name "(got '$value')"
+}
+
 proc check_near {name value expected tolerance} {
     set ok [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
     report $ok $name "got $value, expected $expected within $tolerance"

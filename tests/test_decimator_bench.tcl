@@ -5,20 +5,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root tcl decimator_bench.tcl]
 set cases [file join $root tests cases]
+source [file join $root tests harness.tcl]
 source $script
 
-set passed 0
-set failed 0
 
-proc expect {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
 
 proc rejects {text count figure} {
     return [catch {decimator_bench::parse $text $count $figure}]
@@ -85,5 +75,4 @@ lassign [run_script] status output
 expect "clean design runs" [expr {$status == 0}]
 expect "clean design figures" [expr {$output eq "failures = 0\nreset_unknowns = 0"}]
 
-puts "decimator bench: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -5,19 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set patch_file [file join $root tests faults decimator_short_register.patch]
 set work [file join $root build tests decimator_fault]
-
-set passed 0
-set failed 0
-
-proc expect {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Patched copy
@@ -48,5 +36,4 @@ expect "bench runs on the fault" [expr {$status == 0}]
 expect "bench reports failures" \
     [expr {[regexp -line {^failures = ([0-9]+)$} $output -> count] && $count > 0}]
 
-puts "decimator fault: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

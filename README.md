@@ -21,40 +21,38 @@ A sinc2 decimator turns the 500 kHz bitstream into a code that is a resistance r
 
 ## 1 Results
 
-The state of each row of the specification is given in the following table. Every figure comes
-from the leaf schematics (transistors with junction areas and estimated wire loads) and the
-hand-written levels above them, run by `signoff sim` with the bench and corner named. Rows that
-are not met stand in `signoff/pending`.
+The state of each row of the specification is given in the following table. Every figure is
+the worst over its corners and mismatch samples in the `signoff run` of `make check` on a clean
+clone, on the leaf schematics (transistors with junction areas and estimated wire loads) and the
+hand-written levels above them. Rows that are not met stand in `signoff/pending`.
 
-| Row | Limit | Figure | Run |
-|-----|-------|--------|-----|
-| Conversion at typical, 256 cycles | 0.3 % FS | not met, no run reached its first DVALID | conversion, typ: ngspice stops with a timestep too small at a clock edge (117 us of 600 us with the decimator; 200 us without it) |
-| Conversion at every corner | 1 % FS | not met, no run reached its first DVALID | conversion, slow_cold, slow_hot, fast_cold: stopped at 22.5, 27 and 23.5 us |
-| ota1 DC gain, 40 samples | 50 dB min | 70.9 dB (slow_cold), 64.7 dB (slow_hot), least sample | ota1_dc |
-| ota1 output common mode, 40 samples | 100 mV max | 13.5 mV (slow_cold), 12.0 mV (slow_hot), worst sample | ota1_dc |
-| ota1 pair and tail saturation, 40 samples | 50 mV min | 173 mV (slow_cold), 146 mV (slow_hot), least sample | ota1_dc |
-| ota1 integrator phase margin | 45 deg min | 54.1 deg (fast_hot), 92.8 deg (typ) | ota1_loop, five corners |
-| ota1 CMFB phase margin | 45 deg min | 58.8 deg (fast_hot) | ota1_loop, five corners |
-| ota2 integrator phase margin | 45 deg min | 78.4 deg (fast_hot) | ota2_loop, five corners |
+| Row | Limit | Figure | Bench, corners |
+|-----|-------|--------|----------------|
+| Conversion at typical, 256 cycles | 0.3 % FS | not met: no run reached its first DVALID | conversion, typ (ngspice stops at 117 of 596 us) |
+| Conversion at every corner | 1 % FS | not met: no run reached its first DVALID | conversion, all five corners |
+| ota1 DC gain, 40 samples | 50 dB min | 64.7 dB | ota1_dc, slow_cold and slow_hot |
+| ota1 output common mode, 40 samples | 100 mV max | 13.5 mV | ota1_dc, slow_cold and slow_hot |
+| ota1 pair and tail saturation, 40 samples | 50 mV min | 146 mV | ota1_dc, slow_cold and slow_hot |
+| ota1 integrator phase margin | 45 deg min | 54.1 deg | ota1_loop, five corners |
+| ota1 CMFB phase margin | 45 deg min | 58.8 deg | ota1_loop, five corners |
+| ota2 integrator phase margin | 45 deg min | 78.4 deg | ota2_loop, five corners |
 | DAC switch on-resistance | 2 % of a unit max | 0.28 % (schematic; the core is not drawn yet) | switch_ron, slow_cold |
-| Decimator bench and reset test | 0 failures, 0 unknowns | 0 and 0 | decimator (Icarus) |
-| Resolution, 10 ms | 5 mK max | not built yet | |
+| Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
+| Resolution, 10 ms conversion | 5 mK max | not built yet | |
 | Error after the one-point trim | 2.0 C max | not built yet (model) | |
-| Power at typical, logic included | 80 uW max | not measured, no conversion completed | |
-| Decimator flow, violations and slack | 0, 0 ns, 0 ns | not built yet | |
+| Power at typical, logic included | 80 uW max | not measured: no conversion completed | |
+| Decimator flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
 
-The ota1, ota2 and switch figures above were read from single `signoff sim` runs while the
-blocks were designed; the figures of record are those in `build/signoff/solidbridge/report.json`
-after `make check`.
+The design's own rows hold as follows in the same run: phase gap 0.059 ns and DAC
+break-before-make gap 0.018 ns (least, fast_cold), no sequence, preset or shift error in the
+delay line, SC step error 0.30 %, passive-sum weight error 0.71 %, comparator resolve time 2.1 ns
+for 1 mV with no wrong decision.
 
 One conversion run (288 cycles, 576 us) is far over its budget of 12 CPU minutes. A run of the
 conversion deck without the decimator, stopped at 200 us at typical, took 967 CPU seconds
-(70,249 time points), so a whole run needs about 48 CPU minutes in ngspice 45 on this machine. The conversion bench is therefore cut at 20 minutes,
-and `make check` took CI_WALL_TIME on 8 cores.
-
-The conversion figures above come from the conversion bench of `signoff sim` on the leaf
-schematics (transistors, with estimated wire loads) and the hand-written levels above them. No
-figure comes from an extracted layout yet, because the core is not drawn yet.
+(70,249 time points), so a whole run needs about 48 CPU minutes in ngspice 45 on this machine.
+The conversion bench is therefore cut at 20 minutes, and `make check` took 20 minutes (1206 s)
+on 8 cores. No figure comes from an extracted layout yet, because the core is not drawn yet.
 
 ## 2 Set-up
 
@@ -66,6 +64,9 @@ check everything:
 make            # one conversion at typical: trim code, DC balance, converted value, error
 make check      # netlists, tests, signoff run on every configuration, then the open items
 ```
+
+`make conversion-full CORNER=typ` runs one whole conversion without the 20-minute cut that
+the sign-off run puts on it; its results are recorded in the Conversion runs document under doc/.
 
 `.ci/run` installs the Debian packages the scripts use and runs `make check`.
 
