@@ -15,6 +15,9 @@ set length        128
 set settle_cycles 32
 set cycle         2e-6
 set ramp          10e-6
+
+# RST_N rises 100 ns after a CLK rising edge, clear of the flip-flops' recovery
+# window, as a synchronised reset would.
 set reset_release 20.1e-6
 
 proc setting {name} {
@@ -30,8 +33,6 @@ set netlist [setting NETLIST]
 set vdd     [measure::number vdd [setting VDD]]
 set temp    [measure::number temp [setting TEMP]]
 set ibias   [measure::number ibias [setting IBIAS]]
-# RST_N rises 100 ns after a CLK rising edge, clear of the flip-flops' recovery
-# window, as a synchronised reset would.
 set first_valid [expr {$reset_release + ($settle_cycles + 2 * $length) * $cycle}]
 
 # ----------------------------------------------------------------------------
