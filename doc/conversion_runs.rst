@@ -8,7 +8,10 @@ Conversion runs
 The conversion bench (``benches/conversion.tcl``) runs the transistor circuit from a supply
 ramp to the first DVALID, 596 us. Each run listed below is on the schematics with estimated
 wire loads. A run that ngspice stops is repeated with a maximum step of 70 ns and then 140 ns.
-The runs of ``make check`` are cut at 20 minutes; ``make conversion-full`` allows 100.
+The runs of ``make check`` are cut at 20 minutes; ``make conversion-full`` allows 100. Both
+runs of ``make check`` on a clean clone stopped at the same points, so the table lists them once.
+The two longer runs used the same 100-minute copy of the configuration that
+``make conversion-full`` writes, and shared the machine with other runs.
 
 The runs are listed in the following table.
 
@@ -35,3 +38,10 @@ The runs are listed in the following table.
    * - fast_hot
      - make check
      - Not stopped, cut at 20 minutes in its first run.
+   * - typ
+     - 100-minute copy
+     - Stopped at 117 us in its first run. The second run (maximum step 70 ns) had not stopped
+       after 65 CPU minutes and was ended before its first DVALID.
+   * - fast_hot
+     - 100-minute copy
+     - Had not stopped after 82 CPU minutes and was ended before its first DVALID.

@@ -30,6 +30,15 @@ sooner), and the maximum step is set to 100 ns instead of the 5 ns print step. A
 that still stops is repeated with a maximum step of 70 ns and then 140 ns, three runs at most,
 and the bench prints how many it took.
 
+The runs of ``make check`` still stop at 22.5 to 27 us at slow_cold, slow_hot and fast_cold,
+and at 117 us at typ, at the same points in two runs. At fast_cold the stop comes at the rise of
+P3 at 23.5 us for all three maximum steps. The nodes that move most just before it are internal
+nodes of the phase generator's flip-flops and decoder, some of them 0.1 V below ground. By then
+V1P and V1M already stand 0.26 V below and 0.25 V above VCM1 and still ramp at 0.1 V/us, because
+the preset tap sum of 2 is far above 4 mu (0.79 at fast_cold) for the first cycles after reset.
+That start-up swing is inside the 0.3 V budget but close to it, and it is a lead for the next
+look at both the stops and the R4 case.
+
 1.3 Conversion run far over its CPU budget
 ------------------------------------------
 

@@ -50,7 +50,8 @@ for 1 mV with no wrong decision.
 
 One conversion run (288 cycles, 576 us) is far over its budget of 12 CPU minutes. A run of the
 conversion deck without the decimator, stopped at 200 us at typical, took 967 CPU seconds
-(70,249 time points), so a whole run needs about 48 CPU minutes in ngspice 45 on this machine.
+(70,249 time points), so a whole run needs at least 48 CPU minutes in ngspice 45 on this
+machine. A run at fast_hot had not reached its first DVALID after 82 CPU minutes.
 The conversion bench is therefore cut at 20 minutes, and `make check` took 20 minutes (1206 s)
 on 8 cores. No figure comes from an extracted layout yet, because the core is not drawn yet.
 
