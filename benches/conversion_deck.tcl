@@ -8,15 +8,14 @@
 # The supply ramps with RST_N low, so start-up of the whole chain is part of
 # every run. Every signal input reaches the IP through a source resistance and
 # with finite edges. The supply has no series resistance, and clock and reset
-# edges are 0.2 ns, because a supply resistance or 2 ns edges stopped ngspice
-# with a timestep too small at clock edges after reset.
+# edges are 0.2 ns, because with a supply resistance or 2 ns edges ngspice
+# stopped sooner with a timestep too small at clock edges after reset.
 
 # ----------------------------------------------------------------------------
 # Decimator under d_cosim
 # ----------------------------------------------------------------------------
 # LEN is tied through the digital bridge. DVALID and DOUT stay digital and
-# are written out with eprint, because 25 dac_bridge outputs stopped ngspice
-# with a timestep too small at clock edges.
+# are written out with eprint, so no bridge back to analog is needed.
 
 proc length_nodes {} {
     set nodes [list]

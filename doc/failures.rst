@@ -24,7 +24,7 @@ flip-flops of the kit alone, clocked at 2 MHz, stopped the same way after 23 to 
 gear or trapezoidal integration, with reltol 1e-3 or 1e-4, with raised itl4, gmin, rshunt,
 abstol or cshunt, and with a NAND-built flip-flop in place of sg13g2_dfrbp_1. The point of
 failure moved with every change of the step sequence, so it is numerical and not a fault of
-the circuit. Three changes made the runs go through far more often: the supply reaches the IP
+the circuit. Three changes let some runs go further: the supply reaches the IP
 without a series resistance, clock and reset have 0.2 ns edges (2 ns and 20 ns edges failed
 sooner), and the maximum step is set to 100 ns instead of the 5 ns print step. A conversion
 that still stops is repeated with a maximum step of 70 ns and then 140 ns, three runs at most,
