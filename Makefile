@@ -12,7 +12,7 @@ NETLISTS     := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 TESTS        := $(wildcard tests/test_*.tcl)
 CORNER       ?= typ
 
-.PHONY: all conversion conversion-full netlists rtl test check pending clean
+.PHONY: all conversion conversion-reference netlists rtl test check pending clean
 
 # ----------------------------------------------------------------------------
 # One conversion at typical
@@ -21,14 +21,17 @@ CORNER       ?= typ
 all: conversion
 
 conversion: netlists rtl
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
-# The whole conversion needs more than the 20 minutes that CI allows it, so
-# this copy of the configuration lets it run for up to 100.
-conversion-full: netlists rtl
-	@mkdir -p $(BUILD)/full
-	sed 's/^minutes = 20$$/minutes = 100/' $(CONFIG) > $(BUILD)/full/conversion_full.toml
-	set -o pipefail; signoff sim $(BUILD)/full/conversion_full.toml conversion --corner $(CORNER) | tee $(BUILD)/full/$(CORNER).log
+# The same conversion with the reference numerical settings (reltol 1e-4,
+# gear), which take about four times as long; Conversion runs, section 2.
+conversion-reference: netlists rtl
+	@mkdir -p $(BUILD)/reference
+	sed -e 's/^minutes = 30$$/minutes = 150/' \
+	    -e 's#^command = "tclsh benches/conversion.tcl"$$#command = "tclsh benches/conversion.tcl --reference"#' \
+	    $(CONFIG) > $(BUILD)/reference/reference.toml
+	set -o pipefail; signoff sim $(BUILD)/reference/reference.toml conversion --corner $(CORNER) --samples 0 \
+	    | tee $(BUILD)/reference/$(CORNER).log
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -43,14 +46,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist written for $<"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Decimator for ngspice d_cosim
+# Logic for ngspice d_cosim
 # ----------------------------------------------------------------------------
 
-rtl: $(BUILD)/rtl/decimator_cosim.vvp
+rtl: $(BUILD)/rtl/logic_cosim.vvp
 
-$(BUILD)/rtl/decimator_cosim.vvp: rtl/decimator.sv rtl/decimator_cosim.sv
+$(BUILD)/rtl/logic_cosim.vvp: rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -s decimator_cosim -o $@ rtl/decimator_cosim.sv rtl/decimator.sv
+	iverilog -g2012 -s logic_cosim -o $@ rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

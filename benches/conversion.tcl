@@ -13,12 +13,36 @@ set target_mu     0.525
 set trim_temp     27
 set length        128
 set settle_cycles 32
+set clock_period  0.5e-6
 set cycle         2e-6
 set ramp          10e-6
 
 # RST_N rises 100 ns after a CLK rising edge, clear of the flip-flops' recovery
-# window, as a synchronised reset would.
+# window, as a synchronised reset would. The first CLK rise after it starts
+# phase 1; the first shift follows three periods later and the decimator
+# takes that bit one period after it, so DVALID comes SETTLE + 2 LEN bit
+# cycles after the fourth period.
 set reset_release 20.1e-6
+set first_edge    20.5e-6
+set first_valid   [expr {$first_edge + 4 * $clock_period * ($settle_cycles + 2 * $length)}]
+
+# Numerical settings of the transient. The chosen set loosens the charge
+# tolerance of the step control, which the kit's fF logic nodes otherwise
+# hold to a few ps at every edge, and allows the event-driven logic 100
+# iterations with the analog solution, where 10 let ngspice stop with a
+# timestep too small as the comparator decided. --reference runs the set
+# that the chosen one is compared with (Conversion runs, section 2).
+set option_sets {
+    chosen    "reltol=1e-3 chgtol=5e-14 method=gear maxevtiter=100 maxopalter=100"
+    reference "reltol=1e-4 method=gear"
+}
+set options [dict get $option_sets chosen]
+if {[llength $argv] == 1 && [lindex $argv 0] eq "--reference"} {
+    set options [dict get $option_sets reference]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: conversion.tcl ?--reference?"
+    exit 2
+}
 
 proc setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
@@ -27,35 +51,54 @@ proc setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
+# Any failure ends the bench with its message on one line, so that the
+# sign-off report quotes the cause rather than the line that raised it.
+if {[catch {
 set dir     [setting DIR]
 set header  [setting HEADER]
 set netlist [setting NETLIST]
+set corner  [setting CORNER]
 set vdd     [measure::number vdd [setting VDD]]
 set temp    [measure::number temp [setting TEMP]]
 set ibias   [measure::number ibias [setting IBIAS]]
-set first_valid [expr {$reset_release + ($settle_cycles + 2 * $length) * $cycle}]
 
 # ----------------------------------------------------------------------------
 # ngspice runs
 # ----------------------------------------------------------------------------
 
+# d_cosim prints 'Error: time reversal ... in Icarus Shim VPI!' when ngspice
+# backs up a step after Icarus has advanced, which happens at reltol 1e-4.
+# Icarus cannot step back, so such a line is counted and printed as a figure
+# that a row holds at zero; every other error line fails the run.
+set time_reversals 0
+
 proc run_deck {name text} {
     set deck [file join $::dir $name.sp]
     set log  [file join $::dir $name.log]
+    set times [file join $::dir $name.times]
     set handle [open $deck w]
     puts $handle $text
     close $handle
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name.sp (see $log): $message"
-    }
+    set script {ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$3"; exit $status}
+    set failed [catch {exec bash -c $script ngspice $deck $log $times} message]
     set handle [open $log r]
     set output [read $handle]
     close $handle
     foreach pattern {{too small} {aborted} {Error} {ERROR} {error:} {failed!}} {
-        if {[regexp -line "^.*$pattern.*\$" $output line]} {
-            error "ngspice reported a failure in $name.sp: $line"
+        foreach line [regexp -all -inline -line "^.*$pattern.*\$" $output] {
+            if {[regexp {^Error: time reversal .* in Icarus Shim VPI!} $line]} {
+                continue
+            }
+            error "ngspice stopped or failed in $name.sp at $::corner: $line"
         }
     }
+    if {$failed} {
+        error "ngspice failed on $name.sp at $::corner (see $log): $message"
+    }
+    set ::time_reversals [regexp -all -line {^Error: time reversal .* in Icarus Shim VPI!} $output]
+    set handle [open $times r]
+    set ::cpu_seconds [measure::child_cpu_seconds [read $handle]]
+    close $handle
     return $output
 }
 
@@ -129,45 +172,58 @@ set mu_dc [lindex [balances [list $code] $temp balance] 0]
 # ----------------------------------------------------------------------------
 # Conversion
 # ----------------------------------------------------------------------------
+# A run that ngspice stops is a failure of this corner, reported with its time.
 
-# ngspice sometimes stops at a clock edge with a timestep too small, at a
-# point that depends on the step sequence. Such a run is repeated, at most
-# three times in all, with another maximum step; any other failure ends the
-# bench.
 source [file join $root benches conversion_deck.tcl]
-set attempts 0
-foreach max_step {100n 70n 140n} {
-    incr attempts
-    if {![catch {run_deck conversion_$attempts [conversion_deck $code $max_step]} output]} {
-        break
-    }
-    if {![string match "*too small*" $output] || $attempts == 3} {
-        error $output
-    }
-    puts stderr "conversion with a maximum step of $max_step stopped: [string map {= :} $output]"
-}
+set output [run_deck conversion [conversion_deck $code $options]]
+
 lassign [measure::first_valid_word [file join $dir decimator_events.txt] 24] dvalid dout
-if {abs($dvalid - $first_valid) > 2 * $cycle} {
-    error "first DVALID at $dvalid s, expected near $first_valid s"
+if {abs($dvalid - $first_valid) > $clock_period / 2} {
+    error "first DVALID at $dvalid s, expected at $first_valid s"
 }
 set density [measure::density $dout $length]
+
+# The decimator's result must equal the window of the bits it took, up to and
+# including the bit of the DVALID edge.
+set taken [list]
+foreach pair [measure::sampled_bits [measure::read_events [file join $dir bitstream_events.txt] 3]] {
+    if {[lindex $pair 0] <= $dvalid} { lappend taken [lindex $pair 1] }
+}
+set expected_bits [expr {$settle_cycles + 2 * $length}]
+if {[llength $taken] != $expected_bits} {
+    error "the decimator took [llength $taken] bits up to DVALID, expected $expected_bits"
+}
+set window [measure::window_sum $taken $length]
+if {$window != $dout} {
+    error "DOUT $dout differs from the window of the bitstream, $window"
+}
 set rows [measure::read_wrdata [file join $dir supply.txt] 2]
 set window_start [expr {$dvalid - 2 * $length * $cycle}]
 set power [measure::average_power_uw $rows $vdd $window_start $dvalid]
 set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
     [result $output v1m_high] [result $output v1m_low] [result $output vcm1]]
+set latch [measure::latch_margin [measure::read_events [file join $dir latch_events.txt] 3] \
+    $reset_release]
+if {![regexp -line {^Transient timepoints = (\d+)} $output -> points]} {
+    error "no time-point count in the ngspice output"
+}
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
 puts [format "trim_code = %d" $code]
-puts [format "attempts = %d" $attempts]
 puts [format "mu_dc = %.5f" $mu_dc]
 puts [format "mu_conversion = %.5f" $density]
 puts [format "error_pct_fs = %.4f" [measure::error_pct_fs $density $mu_dc]]
+puts [format "first_valid_us = %.3f" [expr {1e6 * $dvalid}]]
 puts [format "power_analog_uw = %.2f" $power]
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]
-if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
-    puts [format "transient_cpu_s = %.0f" $seconds]
+puts [format "latch_margin_ns = %.1f" [expr {1e9 * $latch}]]
+puts [format "time_reversals = %d" $time_reversals]
+puts [format "transient_cpu_s = %.0f" $cpu_seconds]
+puts [format "transient_points = %d" $points]
+} message]} {
+    puts stderr "conversion: [lindex [split $message \n] 0]"
+    exit 1
 }

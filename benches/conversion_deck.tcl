@@ -3,19 +3,22 @@
 # ============================================================================
 
 # ----------------------------------------------------------------------------
-# Deck text
+# Logic under d_cosim
 # ----------------------------------------------------------------------------
-# The supply ramps with RST_N low, so start-up of the whole chain is part of
-# every run. Every signal input reaches the IP through a source resistance and
-# with finite edges. The supply has no series resistance, and clock and reset
-# edges are 0.2 ns, because with a supply resistance or 2 ns edges ngspice
-# stopped sooner with a timestep too small at clock edges after reset.
+# Sequencer and decimator share one Icarus instance, because one ngspice
+# process holds only one. CLK, RST_N and the latch output are read at VDD/2,
+# and each carries the pin capacitance of the cells that the logic replaces:
+# two flip-flop clocks, six flip-flop resets and one inverter input. Enables
+# and taps leave through dac_bridges with 0.15 ns edges at the supply levels,
+# into the transistor-level driver cells only.
 
-# ----------------------------------------------------------------------------
-# Decimator under d_cosim
-# ----------------------------------------------------------------------------
-# LEN is tied through the digital bridge. DVALID and DOUT stay digital and
-# are written out with eprint, so no bridge back to analog is needed.
+set logic_outputs {
+    dout_d23 dout_d22 dout_d21 dout_d20 dout_d19 dout_d18 dout_d17 dout_d16
+    dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8
+    dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0
+    dvalid_d strobe_d bs_d tapn4_d tapn3_d tapn2_d tapn1_d
+    tap4_d tap3_d tap2_d tap1_d evaln_d phasen3_d phasen2_d phasen1_d phasen0_d
+}
 
 proc length_nodes {} {
     set nodes [list]
@@ -25,39 +28,48 @@ proc length_nodes {} {
     return $nodes
 }
 
-proc decimator_outputs {} {
-    set outputs [list dvalid_d]
-    for {set bit 23} {$bit >= 0} {incr bit -1} { lappend outputs dout_d$bit }
-    return $outputs
-}
-
-proc decimator_lines {} {
-    set digital [list]
-    for {set bit 11} {$bit >= 0} {incr bit -1} { lappend digital len_d$bit }
+proc logic_lines {} {
+    set length_digital [list]
+    for {set bit 11} {$bit >= 0} {incr bit -1} { lappend length_digital len_d$bit }
     set half [expr {$::vdd / 2.0}]
     return "
-Adigital \[[length_nodes] bs rst_n bsclk\] \[$digital bs_d rst_n_d bsclk_d\] to_digital
-.model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=1n fall_delay=1n)
-Adecimator \[$digital bs_d rst_n_d bsclk_d\] \[[decimator_outputs]\] decimator_model
-.model decimator_model d_cosim simulation=\"ivlng\" sim_args=\[\"$::root/build/rtl/decimator_cosim.vvp\"\]
+Cpin_clk      clk      0 5.6f
+Cpin_rst_n    rst_n    0 30.6f
+Cpin_decision decision 0 3.0f
+Ain \[[length_nodes] decision rst_n clk\] \[$length_digital decision_d rst_n_d clk_d\] to_digital
+.model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
+Alogic \[$length_digital decision_d rst_n_d clk_d\]
++ \[[join $::logic_outputs]\] logic_model
+.model logic_model d_cosim simulation=\"ivlng\" sim_args=\[\"$::root/build/rtl/logic_cosim.vvp\"\]
+Aout \[phasen0_d phasen1_d phasen3_d evaln_d tap1_d tap2_d tap3_d tap4_d tapn1_d tapn2_d tapn3_d tapn4_d\]
++ \[e0_n e1_n e3_n ev_n b1 b2 b3 b4 b1b b2b b3b b4b\] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=$::vdd t_rise=0.15n t_fall=0.15n)
 "
 }
 
-proc decimator_control {} {
-    return "eprint [decimator_outputs] > $::dir/decimator_events.txt\n"
+proc event_control {} {
+    set outputs [list dvalid_d]
+    for {set bit 23} {$bit >= 0} {incr bit -1} { lappend outputs dout_d$bit }
+    return "eprint $outputs > $::dir/decimator_events.txt
+eprint clk_d decision_d phasen3_d > $::dir/latch_events.txt
+eprint clk_d bs_d strobe_d > $::dir/bitstream_events.txt
+"
 }
 
-proc swing_echoes {} {
-    set lines ""
-    foreach name {v1p_high v1p_low v1m_high v1m_low vcm1} {
-        append lines "echo \"$name = \$&$name\"\n"
-    }
-    return $lines
-}
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+# The supply ramps with RST_N low, so start-up of the whole chain is part of
+# every run, and the logic stays in reset until the ramp has ended. Signal
+# inputs come through a source resistance with finite edges. The clock has
+# tanh edges of about 0.5 ns, because a PULSE puts breakpoints at the falling
+# edge too, and each breakpoint restarts the step from a few ps. Vedge has no
+# load: its pulse puts breakpoints at every rising edge, so that no step
+# jumps over the edge that the logic and every phase follow.
 
-proc conversion_deck {code max_step} {
+proc conversion_deck {code options} {
     set vdd $::vdd
-    set stop [expr {$::first_valid + 4e-6}]
+    set stop [expr {$::first_valid + 1e-6}]
     set rise [expr {$::reset_release + 0.2e-9}]
     set root $::root
     set text "* one conversion
@@ -66,11 +78,14 @@ proc conversion_deck {code max_step} {
 .include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $root/spice/sc_integrator.spice
 .include $root/spice/modulator.spice
+.option $options
 
 * supply, clock, reset and bias
 Vsupply vdd  0 PWL(0 0 $::ramp $vdd)
-Vclock  clkd 0 PULSE(0 $vdd 0 0.2n 0.2n 249.8n 500n)
+Bclock  clkd 0 V = [expr {$vdd / 2.0}]*(1 + tanh(sin(6.283185307*2e6*time)/(6.283185307*2e6*0.5e-9)))
 Rclock  clkd clk 1k
+Vedge   edge 0 PULSE(0 1 0 0.2n 0.2n 0.1n 500n)
+Redge   edge 0 1meg
 Vreset  rstd 0 PWL(0 0 $::reset_release 0 $rise $vdd)
 Rreset  rstd rst_n 1k
 Ibias   0 ibias $::ibias
@@ -80,16 +95,17 @@ Ibias   0 ibias $::ibias
         append text "Vtrim$bit trimd$bit 0 $level\nRtrim$bit trimd$bit trim$bit 1k\n"
     }
     append text "
-Xmod vdd 0 clk rst_n ibias trim0 trim1 trim2 bs bsclk v1p v1m v2 modulator
-Cbs    bs    0 10f
-Cbsclk bsclk 0 10f
-[decimator_lines]
-.save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply) v(bs) v(bsclk) v(rst_n)
-.tran 10n $stop 0 $max_step
+Xmod vdd 0 rst_n ibias trim0 trim1 trim2 e0_n e1_n e3_n ev_n
++ b1 b2 b3 b4 b1b b2b b3b b4b decision v1p v1m v2 modulator
+[logic_lines]
+.save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply)
+.tran 10n $stop 0 100n
 
 .control
+set num_threads=1
+set xtrtol=7
 run
-rusage totiter traniter tranpoints totanalysis
+rusage traniter tranpoints
 meas tran v1p_high max v(v1p) from=$::reset_release to=$::first_valid
 meas tran v1p_low  min v(v1p) from=$::reset_release to=$::first_valid
 meas tran v1m_high max v(v1m) from=$::reset_release to=$::first_valid
@@ -97,10 +113,18 @@ meas tran v1m_low  min v(v1m) from=$::reset_release to=$::first_valid
 meas tran vcm1     avg v(xmod.vcm1) from=$::reset_release to=$::first_valid
 let supply_current = -i(vsupply)
 wrdata $::dir/supply.txt supply_current
-[decimator_control]
+[event_control]
 [swing_echoes]quit
 .endc
 .end
 "
     return $text
+}
+
+proc swing_echoes {} {
+    set lines ""
+    foreach name {v1p_high v1p_low v1m_high v1m_low vcm1} {
+        append lines "echo \"$name = \$&$name\"\n"
+    }
+    return $lines
 }

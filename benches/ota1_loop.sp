@@ -32,9 +32,9 @@ Vzm    xm   outm dc 0 ac 0 180
 Izp    0    xp   dc 0 ac 0
 Izm    0    xm   dc 0 ac 0 180
 
-* integrating capacitors, 24 pF per side, and output loads
-Xc1p   xm   inp  cap_cmim w=126.4u l=126.4u m=1
-Xc1m   xp   inm  cap_cmim w=126.4u l=126.4u m=1
+* integrating capacitors, 54 pF per side, and output loads
+Xc1p   xm   inp  cap_cmim w=189.7u l=189.7u m=1
+Xc1m   xp   inm  cap_cmim w=189.7u l=189.7u m=1
 Clp    xp   0    0.6p
 Clm    xm   0    0.6p
 

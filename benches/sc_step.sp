@@ -12,16 +12,15 @@ Iib        ib 0 {ibias}
 Vref2_src  vref2s 0 {vdd/3}
 Rref2      vref2s vref2 1k
 Cref2      vref2 0 10p
-Vcm1_src   vcm1s 0 {vdd/2}
-Rcm1       vcm1s vcm1 1k
-Ccm1       vcm1 0 10p
 
 * ----------------------------------------------------------------------------
-* Phases, 500 ns each with 42 ns gaps, cycle 2 us
+* Phases, 500 ns each with 20 to 42 ns gaps, cycle 2 us
 * ----------------------------------------------------------------------------
-VP0        p0d 0 PULSE(0 {vdd} 20n 2n 2n 458n 2u)
+* The bench starts in P0, so every plate and the sum nodes are driven at the
+* operating point.
+VP0        p0d 0 PULSE({vdd} 0 478n 2n 2n 1518n 2u)
 RP0        p0d p0 1k
-VP0B       p0bd 0 PULSE({vdd} 0 20n 2n 2n 458n 2u)
+VP0B       p0bd 0 PULSE(0 {vdd} 478n 2n 2n 1518n 2u)
 RP0B       p0bd p0b 1k
 VP1        p1d 0 PULSE(0 {vdd} 520n 2n 2n 458n 2u)
 RP1        p1d p1 1k
@@ -57,12 +56,20 @@ Vb3_src    b3s 0 PWL(0 0 19.99u 0 19.992u {vdd} 21.99u {vdd} 21.992u 0)
 Rb3        b3s b3 1k
 Vb4_src    b4s 0 PWL(0 0 21.99u 0 21.992u {vdd})
 Rb4        b4s b4 1k
+Bb1b       b1bs 0 V = {vdd} - v(b1s)
+Rb1b       b1bs b1b 1k
+Bb2b       b2bs 0 V = {vdd} - v(b2s)
+Rb2b       b2bs b2b 1k
+Bb3b       b3bs 0 V = {vdd} - v(b3s)
+Rb3b       b3bs b3b 1k
+Bb4b       b4bs 0 V = {vdd} - v(b4s)
+Rb4b       b4bs b4b 1k
 
 * ----------------------------------------------------------------------------
 * Integrator with the comparator as its load
 * ----------------------------------------------------------------------------
-Xsc        vdd 0 ib v1p v1m vcm1 vref2 p0 p0b p1 p1b ev evb rst rstb
-+          b1 b2 b3 b4 sp sm v2 sc_integrator
+Xsc        vdd 0 ib v1p v1m vref2 p0 p0b p1 p1b ev evb rst rstb
++          b1 b2 b3 b4 b1b b2b b3b b4b sp sm v2 sc_integrator
 Xcmp       vdd 0 p3 sp sm outp outm comparator
 
 .tran 2n 24u
@@ -211,10 +218,10 @@ let ratio_g3 = tap3/feedforward
 let ratio_g4 = tap4/feedforward
 let errors = vector(5)
 let errors[0] = abs(100*(ratio_a/0.22 - 1))
-let errors[1] = abs(100*(ratio_g1/0.15 - 1))
-let errors[2] = abs(100*(ratio_g2/0.122 - 1))
-let errors[3] = abs(100*(ratio_g3/0.078 - 1))
-let errors[4] = abs(100*(ratio_g4/0.018 - 1))
+let errors[1] = abs(100*(ratio_g1/0.0670 - 1))
+let errors[2] = abs(100*(ratio_g2/0.0544 - 1))
+let errors[3] = abs(100*(ratio_g3/0.0347 - 1))
+let errors[4] = abs(100*(ratio_g4/0.0080 - 1))
 let sum_error_pct = vecmax(errors)
 
 echo "step_gain = $&step_gain"

@@ -1,88 +1,75 @@
 * ============================================================================
-* timing.sp    phase generator and FIR-DAC delay line timing
+* timing.sp    phase and DAC driver non-overlap
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Each input comes through 1 kOhm and 50 fF of source and wiring. The sources
-* have tanh edges of 1.1 ns (10 to 90 %) rather than PULSE or PWL corners, because
-* the cells stopped with a timestep too small at those breakpoints.
-* Every node starts at 0 V under a full supply (uic), because the operating
-* point does not converge with the flip-flops and latches held in reset.
-.param edge = 0.5n
-.param clock_freq = 2meg
+* The enables come from the logic through bridges, with 0.15 ns edges at the
+* supply's levels. Reset holds phase 0 until 1 us, then the phases step every
+* 500 ns. The taps change with the end of phase 3 at 2.5 us and 4.5 us.
+.param wire = 1
 
-Vdd    vdd      0  {vdd}
-Bclk   clk_src  0  V = {vdd}/2*(1 + tanh(sin(6.2831853*clock_freq*(time - 250n))/(6.2831853*clock_freq*edge)))
-Rclk   clk_src  clk  1k
-Cclk   clk      0  50f
-Brst   rst_src  0  V = {vdd}/2*(1 + tanh((time - 1u)/edge))
-Rrst   rst_src  rst_n  1k
-Crst   rst_n    0  50f
+Vdd  vdd  0  {vdd}
+Vmid mid  0  {vdd/2}
 
-* comparator decisions 0 1 1 0, each settled in P2 before its shift, so that
-* the first two shifts move every tap both ways
-Bd     d_src    0  V = {vdd}/2*(tanh((time - 3.9u)/edge) - tanh((time - 7.9u)/edge))
-Rd     d_src    d  1k
-Cd     d        0  50f
+Ve0n e0_n 0  PWL(0 0 1u 0 1.00015u {vdd} 2.5u {vdd} 2.50015u 0 3u 0 3.00015u {vdd}
++                4.5u {vdd} 4.50015u 0 5u 0 5.00015u {vdd})
+Ve1n e1_n 0  PWL(0 {vdd} 1u {vdd} 1.00015u 0 1.5u 0 1.50015u {vdd} 3u {vdd} 3.00015u 0
++                3.5u 0 3.50015u {vdd} 5u {vdd} 5.00015u 0)
+Ve3n e3_n 0  PWL(0 {vdd} 2u {vdd} 2.00015u 0 2.5u 0 2.50015u {vdd} 4u {vdd} 4.00015u 0
++                4.5u 0 4.50015u {vdd})
+Vevn ev_n 0  PWL(0 {vdd} 1.5u {vdd} 1.50015u 0 2.5u 0 2.50015u {vdd} 3.5u {vdd} 3.50015u 0
++                4.5u 0 4.50015u {vdd})
+
+* taps 1 and 3 start at 1, taps 2 and 4 at 0
+Vta  tap_a 0 PWL(0 {vdd} 2.5u {vdd} 2.50015u 0 4.5u 0 4.50015u {vdd})
+Vtb  tap_b 0 PWL(0 0 2.5u 0 2.50015u {vdd} 4.5u {vdd} 4.50015u 0)
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xphase vdd 0 clk rst_n p0 p1 p2 p3 p0b p1b p2b p3b ev evb phase_gen
-Xdac   vdd 0 p3b rst_n d b1 b2 b3 b4 b1b b2b b3b b4b s1 s2 s3 s4 j1 j2 j3 j4 bs fir_dac
+Xphase vdd 0 e0_n e1_n e3_n ev_n p0 p0b p1 p1b p3 ev evb phase_gen
+Xdac   vdd 0 tap_a tap_b tap_a tap_b tap_b tap_a tap_b tap_a
++      s1 s2 s3 s4 j1 j2 j3 j4 fir_dac
 
 * ----------------------------------------------------------------------------
-* Loads
+* Gate loads
 * ----------------------------------------------------------------------------
-* phases, eight tgates each
-Xl00 vdd 0 0 0 p0 p0b tgate
-Xl01 vdd 0 0 0 p0 p0b tgate
-Xl02 vdd 0 0 0 p0 p0b tgate
-Xl03 vdd 0 0 0 p0 p0b tgate
-Xl04 vdd 0 0 0 p0 p0b tgate
-Xl05 vdd 0 0 0 p0 p0b tgate
-Xl06 vdd 0 0 0 p0 p0b tgate
-Xl07 vdd 0 0 0 p0 p0b tgate
-Xl10 vdd 0 0 0 p1 p1b tgate
-Xl11 vdd 0 0 0 p1 p1b tgate
-Xl12 vdd 0 0 0 p1 p1b tgate
-Xl13 vdd 0 0 0 p1 p1b tgate
-Xl14 vdd 0 0 0 p1 p1b tgate
-Xl15 vdd 0 0 0 p1 p1b tgate
-Xl16 vdd 0 0 0 p1 p1b tgate
-Xl17 vdd 0 0 0 p1 p1b tgate
-Xl20 vdd 0 0 0 p2 p2b tgate
-Xl21 vdd 0 0 0 p2 p2b tgate
-Xl22 vdd 0 0 0 p2 p2b tgate
-Xl23 vdd 0 0 0 p2 p2b tgate
-Xl30 vdd 0 0 0 p3 p3b tgate
-Xl31 vdd 0 0 0 p3 p3b tgate
-Xl32 vdd 0 0 0 p3 p3b tgate
-Xl33 vdd 0 0 0 p3 p3b tgate
+* The switches pass signals near mid-supply, so their channels sit at mid.
 
-* evaluate window, twelve tgates and eight AND2 inputs
-Xle0 vdd 0 0 0 ev evb tgate
-Xle1 vdd 0 0 0 ev evb tgate
-Xle2 vdd 0 0 0 ev evb tgate
-Xle3 vdd 0 0 0 ev evb tgate
-Xle4 vdd 0 0 0 ev evb tgate
-Xle5 vdd 0 0 0 ev evb tgate
-Xle6 vdd 0 0 0 ev evb tgate
-Xle7 vdd 0 0 0 ev evb tgate
-Xle8 vdd 0 0 0 ev evb tgate
-Xle9 vdd 0 0 0 ev evb tgate
-Xlea vdd 0 0 0 ev evb tgate
-Xleb vdd 0 0 0 ev evb tgate
-Xa0 and0 ev b1 vdd 0 sg13g2_and2_1
-Xa1 and1 ev b1b vdd 0 sg13g2_and2_1
-Xa2 and2 ev b2 vdd 0 sg13g2_and2_1
-Xa3 and3 ev b2b vdd 0 sg13g2_and2_1
-Xa4 and4 ev b3 vdd 0 sg13g2_and2_1
-Xa5 and5 ev b3b vdd 0 sg13g2_and2_1
-Xa6 and6 ev b4 vdd 0 sg13g2_and2_1
-Xa7 and7 ev b4b vdd 0 sg13g2_and2_1
+* sample and hold switches of P0 and P1
+Xl00 vdd 0 mid mid p0 p0b tgate
+Xl01 vdd 0 mid mid p0 p0b tgate
+Xl02 vdd 0 mid mid p0 p0b tgate
+Xl03 vdd 0 mid mid p0 p0b tgate
+Xl10 vdd 0 mid mid p1 p1b tgate
+Xl11 vdd 0 mid mid p1 p1b tgate
+Xl12 vdd 0 mid mid p1 p1b tgate
+Xl13 vdd 0 mid mid p1 p1b tgate
+
+* step and rest switches of the sum
+Xle0 vdd 0 mid mid ev  evb tgate
+Xle1 vdd 0 mid mid ev  evb tgate
+Xle2 vdd 0 mid mid ev  evb tgate
+Xle3 vdd 0 mid mid ev  evb tgate
+Xle4 vdd 0 mid mid evb ev  tgate
+Xle5 vdd 0 mid mid evb ev  tgate
+Xle6 vdd 0 mid mid evb ev  tgate
+Xle7 vdd 0 mid mid evb ev  tgate
+
+* FIR compensation gates
+Xg0 g0 evb 0 vdd 0 sg13g2_nor2_1
+Xg1 g1 evb 0 vdd 0 sg13g2_nor2_1
+Xg2 g2 evb 0 vdd 0 sg13g2_nor2_1
+Xg3 g3 evb 0 vdd 0 sg13g2_nor2_1
+Xg4 g4 evb 0 vdd 0 sg13g2_nor2_1
+Xg5 g5 evb 0 vdd 0 sg13g2_nor2_1
+Xg6 g6 evb 0 vdd 0 sg13g2_nor2_1
+Xg7 g7 evb 0 vdd 0 sg13g2_nor2_1
+
+* comparator clock
+Xc3 p3n p3 vdd 0 sg13g2_inv_1
 
 * DAC switches, two gates on each S and one on each J
 Xs1a 0 s1 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
@@ -98,306 +85,224 @@ Xj2  0 j2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xj3  0 j3 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Xj4  0 j4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* Estimated routes at 2 fF per 10 um, scaled by wire
+Cwp0  p0  0 {30f*wire}
+Cwp0b p0b 0 {30f*wire}
+Cwp1  p1  0 {30f*wire}
+Cwp1b p1b 0 {30f*wire}
+Cwev  ev  0 {40f*wire}
+Cwevb evb 0 {40f*wire}
+Cwp3  p3  0 {10f*wire}
+Cws1  s1  0 {30f*wire}
+Cws2  s2  0 {30f*wire}
+Cws3  s3  0 {30f*wire}
+Cws4  s4  0 {30f*wire}
+Cwj1  j1  0 {30f*wire}
+Cwj2  j2  0 {30f*wire}
+Cwj3  j3  0 {30f*wire}
+Cwj4  j4  0 {30f*wire}
+
 .control
 set num_threads=1
-save vdd p0 p1 p2 p3 p0b p1b p2b p3b ev evb b1 b2 b3 b4 b1b b2b b3b b4b s1 s2 s3 s4 j1 j2 j3 j4 bs
-tran 0.1n 9.2u 0 1n uic
 
 * Every measure writes to /dev/null, so that only the figures below are printed
-* as 'name = value'. A failed measure keeps the sentinel set just before it.
-let failed = 0
+* as 'name = value'. Each measure starts from a sentinel of -1 and must land
+* within 20 ns after its input edge, so a missing or wrong crossing fails the
+* deck.
+compose phase_edges values 1u 1.5u 2.5u 3u 3.5u 4.5u 5u
+compose sample_phases values 0 1 2 3 0 1 2 3 0 1
+compose pulse_starts values 1u 2.5u 3u 4.5u
+compose tap_edges values 2.5u 2.5u 2.5u 2.5u 4.5u 4.5u 4.5u 4.5u
+
+foreach scale 1 2
+  if $scale > 1
+    alterparam wire = $scale
+    reset
+  end
+  save vdd p0 p0b p1 p1b p3 ev evb s1 s2 s3 s4 j1 j2 j3 j4
+  tran 0.05n 5.3u 0 5n
+
+  let failed = 0
+  let window = 20e-9
 
 * ----------------------------------------------------------------------------
 * Thresholds
 * ----------------------------------------------------------------------------
-* A switch gate counts as off below 20 % of the supply on an NMOS and above
-* 80 % on a PMOS, so every gap is taken where the device is nearly off.
-let supply = -100
-meas tran supply find v(vdd) at=0.5u > /dev/null
-if supply < 0.5
-  let failed = failed + 1
-end
-let level = supply/2
-let level_n = 0.2*supply
-let level_p = 0.8*supply
-set level = "$&level"
-set level_n = "$&level_n"
-set level_p = "$&level_p"
-
-* ----------------------------------------------------------------------------
-* Reset state and preset pattern
-* ----------------------------------------------------------------------------
-* Phases are sampled twice with RST_N low and the clock running. The taps are
-* sampled once more after release, just before the first shift.
-compose reset_expect values 1 0 0 0 0 1 1 1 0 1
-let preset_errors = 0
-let reset_errors = 0
-foreach at_time 0.6u 0.9u
-  let i = 0
-  foreach node p0 p1 p2 p3 p0b p1b p2b p3b ev evb
-    let sample = -100
-    meas tran sample find v($node) at=$at_time > /dev/null
-    if sample < -1
-      let failed = failed + 1
-    end
-    if (sample gt level) ne reset_expect[i]
-      let reset_errors = reset_errors + 1
-    end
-    let i = i + 1
+* A switch is closed with its NMOS gate below 20 % and its PMOS gate above
+* 80 % of the supply, and open as soon as either crosses back.
+  let supply = -1
+  meas tran supply find v(vdd) at=0.1u > /dev/null
+  if supply < 0.5
+    let failed = failed + 1
   end
-end
-
-compose preset_expect values 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1
-foreach at_time 0.6u 0.9u 2.6u
-  let i = 0
-  foreach node b1 b2 b3 b4 b1b b2b b3b b4b s1 s2 s3 s4 j1 j2 j3 j4 bs
-    let sample = -100
-    meas tran sample find v($node) at=$at_time > /dev/null
-    if sample < -1
-      let failed = failed + 1
-    end
-    if (sample gt level) ne preset_expect[i]
-      let preset_errors = preset_errors + 1
-    end
-    let i = i + 1
-  end
-end
+  let level = supply/2
+  let level_n = 0.2*supply
+  let level_p = 0.8*supply
+  set level = "$&level"
+  set level_n = "$&level_n"
+  set level_p = "$&level_p"
 
 * ----------------------------------------------------------------------------
 * Phase sequence
 * ----------------------------------------------------------------------------
-* One sample in the middle of each phase for two bit periods after release.
-let sequence_errors = 0
-let step = 0
-foreach at_time 1.5u 2.0u 2.5u 3.0u 3.5u 4.0u 4.5u 5.0u
-  let phase = (step + 1) % 4
-  let i = 0
-  foreach node p0 p1 p2 p3
-    let sample = -100
-    meas tran sample find v($node) at=$at_time > /dev/null
-    if sample < -1
+* One sample in the reset state and one in the middle of every phase after it
+  let sequence_errors = 0
+  let k = 0
+  let expect = vector(7)
+  foreach at_time 0.5u 1.25u 1.75u 2.25u 2.75u 3.25u 3.75u 4.25u 4.75u 5.25u
+    let phase = sample_phases[k]
+    let expect[0] = phase eq 0
+    let expect[1] = phase ne 0
+    let expect[2] = phase eq 1
+    let expect[3] = phase ne 1
+    let expect[4] = phase eq 3
+    let expect[5] = phase ge 2
+    let expect[6] = phase lt 2
+    let i = 0
+    foreach node p0 p0b p1 p1b p3 ev evb
+      let sample = -1
+      meas tran sample find v($node) at=$at_time > /dev/null
+      if sample < -0.5
+        let failed = failed + 1
+      end
+      if (sample gt level) ne expect[i]
+        let sequence_errors = sequence_errors + 1
+      end
+      let i = i + 1
+    end
+    let k = k + 1
+  end
+
+* ----------------------------------------------------------------------------
+* Phase gaps
+* ----------------------------------------------------------------------------
+* P0 to P1, P1 to EV and EV to P0, at every edge of the run
+  let close_at = vector(7)
+  let open_at = vector(7)
+  let k = 0
+  foreach node p0 p1 ev p0 p1 ev p0
+    let edge = phase_edges[k]
+    set edge = "$&edge"
+    let t_n = -1
+    let t_p = -1
+    meas tran t_n when v($node)=$level_n fall=1 td=$edge > /dev/null
+    meas tran t_p when v({$node}b)=$level_p rise=1 td=$edge > /dev/null
+    if (t_n lt edge) + (t_p lt edge) + (t_n gt edge + window) + (t_p gt edge + window)
       let failed = failed + 1
     end
-    if (sample gt level) ne (i eq phase)
-      let sequence_errors = sequence_errors + 1
+    let close_at[k] = t_n
+    if t_p > t_n
+      let close_at[k] = t_p
     end
-    let i = i + 1
+    let k = k + 1
   end
-  let sample = -100
-  meas tran sample find v(ev) at=$at_time > /dev/null
-  if sample < -1
-    let failed = failed + 1
-  end
-  if (sample gt level) ne (phase ge 2)
-    let sequence_errors = sequence_errors + 1
-  end
-  let step = step + 1
-end
 
-* ----------------------------------------------------------------------------
-* Phase edges
-* ----------------------------------------------------------------------------
-* Each pair is timed from 20 ns before its opening clock edge. The list is
-* P0, P1, P2, P3 and the next P0 of one bit period, then EV.
-let edge_start = vector(6)
-let edge_start[0] = 2.73e-6
-let edge_start[1] = 3.23e-6
-let edge_start[2] = 3.73e-6
-let edge_start[3] = 4.23e-6
-let edge_start[4] = 4.73e-6
-let edge_start[5] = 3.73e-6
-let open_at = vector(6)
-let close_at = vector(6)
-let skew = vector(12)
-let width = vector(6)
-let k = 0
-foreach pair p0 p1 p2 p3 p0 ev
-  let from = edge_start[k]
-  set from = "$&from"
-  let t_rise_n = -100
-  let t_fall_n = -100
-  let t_fall_p = -100
-  let t_rise_p = -100
-  let t_rise = -100
-  let t_fall = -100
-  let t_fall_b = -100
-  let t_rise_b = -100
-  meas tran t_rise_n when v($pair)=$level_n rise=1 td=$from > /dev/null
-  meas tran t_fall_n when v($pair)=$level_n fall=1 td=$from > /dev/null
-  meas tran t_fall_p when v({$pair}b)=$level_p fall=1 td=$from > /dev/null
-  meas tran t_rise_p when v({$pair}b)=$level_p rise=1 td=$from > /dev/null
-  meas tran t_rise when v($pair)=$level rise=1 td=$from > /dev/null
-  meas tran t_fall when v($pair)=$level fall=1 td=$from > /dev/null
-  meas tran t_fall_b when v({$pair}b)=$level fall=1 td=$from > /dev/null
-  meas tran t_rise_b when v({$pair}b)=$level rise=1 td=$from > /dev/null
-  let stamps = vector(8)
-  let stamps[0] = t_rise_n
-  let stamps[1] = t_fall_n
-  let stamps[2] = t_fall_p
-  let stamps[3] = t_rise_p
-  let stamps[4] = t_rise
-  let stamps[5] = t_fall
-  let stamps[6] = t_fall_b
-  let stamps[7] = t_rise_b
-  if vecmin(stamps) < 0
-    let failed = failed + 1
-  end
-  let open_at[k] = t_rise_n
-  if t_fall_p < t_rise_n
-    let open_at[k] = t_fall_p
-  end
-  let close_at[k] = t_fall_n
-  if t_rise_p > t_fall_n
-    let close_at[k] = t_rise_p
-  end
-  let skew[2*k] = t_rise - t_fall_b
-  let skew[2*k+1] = t_rise_b - t_fall
-  let width[k] = t_fall - t_rise
-  let k = k + 1
-end
-
-let gaps = vector(4)
-let gaps[0] = open_at[1] - close_at[0]
-let gaps[1] = open_at[2] - close_at[1]
-let gaps[2] = open_at[3] - close_at[2]
-let gaps[3] = open_at[4] - close_at[3]
-let phase_gap_ns = vecmin(gaps)*1e9
-let ev_gaps = vector(2)
-let ev_gaps[0] = open_at[5] - close_at[1]
-let ev_gaps[1] = open_at[4] - close_at[5]
-let ev_gap_ns = vecmin(ev_gaps)*1e9
-let complement_skew_ns = vecmin(skew)*1e9
-let widths = vector(5)
-let widths[0] = width[0]
-let widths[1] = width[1]
-let widths[2] = width[2]
-let widths[3] = width[3]
-let widths[4] = width[4]
-let phase_width_ns = vecmin(widths)*1e9
-let ev_width_ns = width[5]*1e9
-
-* ----------------------------------------------------------------------------
-* Shift order
-* ----------------------------------------------------------------------------
-* After shift n the taps hold decisions n to n-3, with the preset 1010 standing
-* in for the decisions before the first.
-compose history values 0 1 0 1 0 1 1 0
-let shift_errors = 0
-let n = 1
-foreach at_time 3.0u 5.0u 7.0u 9.0u
-  let tap = 0
-  foreach node b1 b2 b3 b4
-    let sample = -100
-    meas tran sample find v($node) at=$at_time > /dev/null
-    if sample < -1
+  let k = 0
+  foreach node p1 ev p0 p1 ev p0 p1
+    let edge = phase_edges[k]
+    set edge = "$&edge"
+    let t_n = -1
+    let t_p = -1
+    meas tran t_n when v($node)=$level_n rise=1 td=$edge > /dev/null
+    meas tran t_p when v({$node}b)=$level_p fall=1 td=$edge > /dev/null
+    if (t_n lt edge) + (t_p lt edge) + (t_n gt edge + window) + (t_p gt edge + window)
       let failed = failed + 1
     end
-    if (sample gt level) ne history[n + 3 - tap]
-      let shift_errors = shift_errors + 1
+    let open_at[k] = t_n
+    if t_p < t_n
+      let open_at[k] = t_p
     end
-    let tap = tap + 1
+    let k = k + 1
   end
-  let sample = -100
-  meas tran sample find v(bs) at=$at_time > /dev/null
-  if sample < -1
-    let failed = failed + 1
+  let phase_gap = vecmin(open_at - close_at)*1e9
+
+* ----------------------------------------------------------------------------
+* Phase widths
+* ----------------------------------------------------------------------------
+* P1 from 1 us and 3 us, P0 from 2.5 us and 4.5 us, at half the supply
+  let widths = vector(4)
+  let k = 0
+  foreach node p1 p0 p1 p0
+    let edge = pulse_starts[k]
+    let edge_end = edge + 500e-9
+    set edge = "$&edge"
+    set edge_end = "$&edge_end"
+    let t_rise = -1
+    let t_fall = -1
+    meas tran t_rise when v($node)=$level rise=1 td=$edge > /dev/null
+    meas tran t_fall when v($node)=$level fall=1 td=$edge_end > /dev/null
+    if (t_rise lt edge) + (t_rise gt edge + window) + (t_fall lt edge_end) + (t_fall gt edge_end + window)
+      let failed = failed + 1
+    end
+    let widths[k] = t_fall - t_rise
+    let k = k + 1
   end
-  if (sample gt level) ne history[n + 3]
-    let shift_errors = shift_errors + 1
-  end
-  let n = n + 1
-end
+  let phase_width = vecmin(widths)*1e9
 
 * ----------------------------------------------------------------------------
 * Break before make
 * ----------------------------------------------------------------------------
-* Both directions on every tap, timed from 50 ns before the shift. The first
-* shift turns B1 and B3 off and B2 and B4 on, and the second undoes it.
-let off_at = vector(8)
-let on_at = vector(8)
+* Every tap turns one way at 2.5 us and back at 4.5 us. Both gates are taken
+* at 20 % of the supply, where the DAC switches are nearly off.
+  let off_at = vector(8)
+  let on_at = vector(8)
+  let k = 0
+  foreach node s1 j2 s3 j4 j1 s2 j3 s4
+    let edge = tap_edges[k]
+    set edge = "$&edge"
+    let t_off = -1
+    meas tran t_off when v($node)=$level_n fall=1 td=$edge > /dev/null
+    if (t_off lt edge) + (t_off gt edge + window)
+      let failed = failed + 1
+    end
+    let off_at[k] = t_off
+    let k = k + 1
+  end
 
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(s1)=$level_n fall=1 td=2.7u > /dev/null
-meas tran t_on when v(j1)=$level_n rise=1 td=2.7u > /dev/null
-let off_at[0] = t_off
-let on_at[0] = t_on
+  let k = 0
+  foreach node j1 s2 j3 s4 s1 j2 s3 j4
+    let edge = tap_edges[k]
+    set edge = "$&edge"
+    let t_on = -1
+    meas tran t_on when v($node)=$level_n rise=1 td=$edge > /dev/null
+    if (t_on lt edge) + (t_on gt edge + window)
+      let failed = failed + 1
+    end
+    let on_at[k] = t_on
+    let k = k + 1
+  end
+  let bbm_gap = vecmin(on_at - off_at)*1e9
 
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(j2)=$level_n fall=1 td=2.7u > /dev/null
-meas tran t_on when v(s2)=$level_n rise=1 td=2.7u > /dev/null
-let off_at[1] = t_off
-let on_at[1] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(s3)=$level_n fall=1 td=2.7u > /dev/null
-meas tran t_on when v(j3)=$level_n rise=1 td=2.7u > /dev/null
-let off_at[2] = t_off
-let on_at[2] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(j4)=$level_n fall=1 td=2.7u > /dev/null
-meas tran t_on when v(s4)=$level_n rise=1 td=2.7u > /dev/null
-let off_at[3] = t_off
-let on_at[3] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(j1)=$level_n fall=1 td=4.7u > /dev/null
-meas tran t_on when v(s1)=$level_n rise=1 td=4.7u > /dev/null
-let off_at[4] = t_off
-let on_at[4] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(s2)=$level_n fall=1 td=4.7u > /dev/null
-meas tran t_on when v(j2)=$level_n rise=1 td=4.7u > /dev/null
-let off_at[5] = t_off
-let on_at[5] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(j3)=$level_n fall=1 td=4.7u > /dev/null
-meas tran t_on when v(s3)=$level_n rise=1 td=4.7u > /dev/null
-let off_at[6] = t_off
-let on_at[6] = t_on
-
-let t_off = -100
-let t_on = -100
-meas tran t_off when v(s4)=$level_n fall=1 td=4.7u > /dev/null
-meas tran t_on when v(j4)=$level_n rise=1 td=4.7u > /dev/null
-let off_at[7] = t_off
-let on_at[7] = t_on
-
-if vecmin(off_at) < 0
-  let failed = failed + 1
+* ----------------------------------------------------------------------------
+* Results of one run
+* ----------------------------------------------------------------------------
+  if failed > 0
+    echo "error: $&failed measures failed with $scale times the wire loads"
+    quit 1
+  end
+  set phase_gap_$scale = "$&phase_gap"
+  set bbm_gap_$scale = "$&bbm_gap"
+  set phase_width_$scale = "$&phase_width"
+  set sequence_errors_$scale = "$&sequence_errors"
 end
-if vecmin(on_at) < 0
-  let failed = failed + 1
-end
-let bbm_gap_ns = vecmin(on_at - off_at)*1e9
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* Any measure that found no crossing leaves the deck without figures.
-if failed > 0
-  echo "error: $&failed measures failed"
-  quit 1
+let sequence_total = $sequence_errors_1 + $sequence_errors_2
+let width_least = $phase_width_1
+if $phase_width_2 < width_least
+  let width_least = $phase_width_2
 end
-echo "phase_gap_ns = $&phase_gap_ns"
-echo "ev_gap_ns = $&ev_gap_ns"
-echo "complement_skew_ns = $&complement_skew_ns"
-echo "phase_width_ns = $&phase_width_ns"
-echo "ev_width_ns = $&ev_width_ns"
-echo "bbm_gap_ns = $&bbm_gap_ns"
-echo "reset_errors = $&reset_errors"
-echo "preset_errors = $&preset_errors"
-echo "sequence_errors = $&sequence_errors"
-echo "shift_errors = $&shift_errors"
+echo "phase_gap_ns = $phase_gap_1"
+echo "phase_gap_wire2_ns = $phase_gap_2"
+echo "bbm_gap_ns = $bbm_gap_1"
+echo "bbm_gap_wire2_ns = $bbm_gap_2"
+echo "sequence_errors = $&sequence_total"
+echo "phase_width_ns = $&width_least"
 quit 0
 .endc
 

@@ -39,6 +39,10 @@ the preset tap sum of 2 is far above 4 mu (0.79 at fast_cold) for the first cycl
 That start-up swing is inside the 0.3 V budget but close to it, and it is a lead for the next
 look at both the stops and the R4 case.
 
+The stops went away when the flip-flops and the decode left the transistor netlist (section
+1.10). Their internal stack nodes, some of them below ground, had set the step at every clock
+edge.
+
 1.3 Conversion run far over its CPU budget
 ------------------------------------------
 
@@ -92,3 +96,91 @@ integrator, which the first integrator's gain suppresses.
 signoff reads every line of the form 'name = value' that a deck prints, and ngspice prints one
 for each ``meas``. The timing deck sends its measures to /dev/null and catches a failed measure
 with a sentinel value set just before it.
+
+1.10 Logic at transistor level
+------------------------------
+
+With six sg13g2_dfrbp_1 flip-flops and the phase decode at transistor level, a conversion needed
+about 157 CPU minutes and ngspice stopped with a timestep too small at 22.5 us (slow_cold),
+23.5 us (fast_cold) and 117 us (typ). The phase counter and its decode, the FIR delay line and
+the decimator now run as SystemVerilog under one d_cosim instance. Only the cells that drive
+switch gates and their interlocks, the comparator and its latch remain transistors, and each
+digital-to-analog bridge feeds only the input of such a cell.
+
+1.11 d_cosim stalled with a 40-bit output port
+-----------------------------------------------
+
+ngspice stalled at time zero whenever one of the upper bits of the logic's single 40-bit output
+port was high, which the reset state does. The Icarus shim of d_cosim reads one 32-bit word for
+each port. The outputs now leave through two ports of 24 and 16 bits, and a deck still lists
+them most significant bit first.
+
+1.12 Start-up swing of the first integrator
+-------------------------------------------
+
+At fast_cold the first integrator swung 377 mV from VCM1 four cycles after reset release, and
+231 mV at slow_hot, against the 300 mV of integrator_swing. The FIR compensation adds a term
+to the quantizer input whose mean goes as (2 mu - 1), and in steady state V2 carries its
+inverse, so at the ends of the range V2 has to move after release. The first integrator
+supplies that move, and its swing in volts goes as Iu T / C1. The loop model reproduced the
+swing for every preset of the delay line, so the preset was not the cause. The first decision
+after release is taken after only 1.4 us of integration, when the compensation term of the
+1010 preset still outweighs V1, so it comes out 0 at every corner, and at the high end of the
+range that lengthens the excursion. C1 went to 36 pF per side with the compensation capacitors
+1.5 times smaller, which keeps the noise transfer and scales every swing of V1 by 1/1.5. The
+fast_cold swing fell to 262 mV, but fast_hot, where Iu T / C1 is 1.6 times typical, then
+reached 387 mV. C1 is now 54 pF per side, with the compensation capacitors scaled once more
+(33.5, 27.2, 17.4 and 4.0 fF).
+
+1.13 VCM1 ripple from the feedforward capacitors
+------------------------------------------------
+
+VCM1, a divider tap with 2.4 pF, rippled 32 to 38 mV every cycle and sagged 12 to 30 mV after
+reset, because the feedforward capacitors rested on it. Each feedforward capacitor now rests on
+the opposite output of ota1 and steps to its own, so it moves by V1P - V1M and VCM1 carries no
+switched charge. Two capacitors of 0.25 pF give the weight of the former 0.5 pF.
+
+1.14 Phase gaps of one gate delay
+---------------------------------
+
+The interlocked NOR gates of the first phase generator gave 59 ps between phases and the
+cross-coupled NOR pairs 18 ps of break-before-make at fast_cold, which wiring could eat. Each
+interlock now waits until the previous gate line has been low for the delay of a slow inverter
+(a 0.15/3 um PMOS pulling up a minimum inverter input), taken from the line itself after its
+driver. The gaps are 1.4 ns and 0.9 ns at fast_cold and barely move with twice the wire load.
+
+1.15 Operating point of the SC bench
+------------------------------------
+
+The sc_step bench started with every phase off, so the sampling plates and the sum nodes
+floated at the operating point, which converged only through the transient fallback. The
+bench now starts in P0, where every plate and both sum nodes are driven.
+
+1.16 Timestep too small as the comparator decides
+-------------------------------------------------
+
+With the logic under d_cosim, some runs still stop with a timestep too small, always 1.5 to
+2.5 ns after a rising CLK edge that starts phase 3, while the comparator regenerates and its
+latch output, which feeds the logic through an adc_bridge, is about to change. The point of the
+stop repeats exactly for the same deck and moves with every change of the numerical settings.
+Tighter and looser charge tolerances, gmin, rshunt, itl4, trtol 1, backward Euler, the
+adc_bridge delays, a PULSE clock, extra breakpoints through the comparator's regeneration and
+larger event-driven iteration limits (maxevtiter and maxopalter of 100) each let one stopping
+deck run through, and then a run at another corner stopped at another phase 3 edge. A
+comparator with the same clock chain, driven by the same d_cosim logic but with ideal sum
+nodes, ran 1000 decisions without a stop. The cause is not found. The conversion deck keeps the
+iteration limits of 100, and the stops of the final runs (slow_hot at 443.5 us, mismatch sample
+2 at slow_cold at 65.5 us) stand in the open list as failures of their rows.
+
+1.17 Conversion over its CPU budget
+-----------------------------------
+
+With the logic under d_cosim and a PULSE clock at reltol 1e-3, a run to 100.5 us at typical took
+164 CPU s and 16,329 time points, about 300 a bitstream cycle, which projected a whole
+conversion to about 20 CPU minutes. Most of the points lay in the first few ns after each rising
+clock edge, and about 19 followed each falling edge. Two changes brought a whole conversion to
+13 to 15 minutes: a charge tolerance of 5e-14, which stops
+the step control from resolving every fF logic node to a few ps, and a clock with tanh edges,
+whose falling edges set no breakpoint. A clock without breakpoints let ngspice step over the
+rising edge (59 ns late at fast_cold), so a source with no load puts breakpoints at every rising
+edge. Conversion runs, section 2, gives the comparison with the reference settings.

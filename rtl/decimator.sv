@@ -7,6 +7,7 @@
 module decimator (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic [11:0] LEN,
     input  logic        BS,
     output logic [23:0] DOUT,
@@ -51,8 +52,10 @@ module decimator (
     // ------------------------------------------------------------------------
     // Settle, integrate, comb
     // ------------------------------------------------------------------------
-    // A change of LEN drops that cycle's bit and restarts the window, so the
-    // first flagged result after it covers 2R bits of the new length only.
+    // Only edges with EN high count, so every step below is one bitstream
+    // cycle. A change of LEN drops that cycle's bit and restarts the window,
+    // so the first flagged result after it covers 2R bits of the new length
+    // only.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             settle_count <= '0;
@@ -65,7 +68,7 @@ module decimator (
             comb2        <= '0;
             result       <= '0;
             DVALID       <= 1'b0;
-        end else begin
+        end else if (EN) begin
             DVALID <= 1'b0;
 
             if (!settled) begin

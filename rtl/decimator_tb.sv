@@ -12,6 +12,7 @@ module decimator_tb;
 
     logic        clk    = 1'b0;
     logic        rst_n  = 1'b0;
+    logic        en     = 1'b0;
     logic [11:0] len    = 12'd2;
     logic        bs     = 1'b0;
     logic [23:0] dout;
@@ -20,6 +21,7 @@ module decimator_tb;
     decimator dut (
         .CLK    (clk),
         .RST_N  (rst_n),
+        .EN     (en),
         .LEN    (len),
         .BS     (bs),
         .DOUT   (dout),
@@ -29,12 +31,26 @@ module decimator_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
+    // Strobe
+    // ------------------------------------------------------------------------
+    // EN is high on one rising edge in four, as the sequencer drives it, and
+    // runs freely through every reset.
+    int tick = 0;
+
+    always @(negedge clk) begin
+        tick = (tick + 1) % 4;
+        en   = tick == 0;
+    end
+
+    // ------------------------------------------------------------------------
     // Reference
     // ------------------------------------------------------------------------
     // The expected result is the weighted count taken straight from the stored
     // bits: weights 1 to R on the newest R bits and R-1 down to 0 on the R
-    // before them.
+    // before them. The model steps on strobe edges only, so edges counts
+    // bitstream cycles.
     int          edges;
+    logic        fresh;
     int          start;
     int          model_length;
     logic        history [HISTORY];
@@ -57,11 +73,13 @@ module decimator_tb;
             model_length = 0;
             expect_valid = 1'b0;
             expect_dout  = '0;
-        end else begin
+            fresh        = 1'b0;
+        end else if (en) begin
             int integrated;
 
             edges        = edges + 1;
             expect_valid = 1'b0;
+            fresh        = 1'b1;
 
             if (edges <= SETTLE) begin
                 model_length = len;
@@ -98,14 +116,17 @@ module decimator_tb;
         end
     endtask
 
+    // Checked after every clock edge, so a DVALID longer or shorter than one
+    // bitstream cycle fails. A result is counted once, after its strobe.
     always @(negedge clk) begin
         if (rst_n) begin
             check(dvalid === expect_valid, "dvalid");
             check(dout === expect_dout, "dout");
-            if (dvalid === 1'b1) begin
+            if (dvalid === 1'b1 && fresh) begin
                 flagged++;
                 last_flag_edge = edges;
             end
+            fresh = 1'b0;
         end
     end
 
@@ -130,13 +151,20 @@ module decimator_tb;
         rst_n = 1'b1;
     endtask
 
-    // Drives bits of the given density until the given number of flagged
-    // results has passed, and returns the edge of the first of them.
+    task automatic next_strobe();
+        do @(posedge clk); while (en !== 1'b1);
+        #1;
+    endtask
+
+    // Drives bits of the given density, one after each strobe, until the
+    // given number of flagged results has passed, and returns the strobe
+    // edge of the first of them.
     task automatic run(input int permille, input int results, output int first_edge);
         int seen = flagged;
         int limit = edges + (results + 2) * 2 * 4096 + SETTLE + 8;
         first_edge = -1;
         while (flagged - seen < results && edges < limit) begin
+            next_strobe();
             @(negedge clk);
             #10;
             if (first_edge < 0 && flagged > seen)
@@ -196,8 +224,7 @@ module decimator_tb;
         repeat (50) @(negedge clk);
         #(PERIOD / 4);
         len = 12'd300;
-        @(posedge clk);
-        #1;
+        next_strobe();
         change_edge = edges;
         run(400, 3, first_edge);
         check(first_edge == change_edge + 600, "first result after LEN 128 to 300");
@@ -206,8 +233,7 @@ module decimator_tb;
         repeat (123) @(negedge clk);
         #(PERIOD / 4);
         len = 12'd50;
-        @(posedge clk);
-        #1;
+        next_strobe();
         change_edge = edges;
         run(700, 4, first_edge);
         check(first_edge == change_edge + 100, "first result after LEN 300 to 50");

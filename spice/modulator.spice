@@ -2,7 +2,8 @@
 * modulator.spice    second-order CT delta-sigma modulator with FIR-DAC
 * ============================================================================
 
-.subckt modulator VDD VSS CLK RST_N IBIAS TRIM0 TRIM1 TRIM2 BS BSCLK V1P V1M V2
+.subckt modulator VDD VSS RST_N IBIAS TRIM0 TRIM1 TRIM2 E0_N E1_N E3_N EV_N
++ B1 B2 B3 B4 B1B B2B B3B B4B DECISION V1P V1M V2
 
 * ----------------------------------------------------------------------------
 * Bias and references
@@ -25,34 +26,34 @@ Xcore  VDD VSS X Y TS0 TS1 TS2 S1 S2 S3 S4 J1 J2 J3 J4 VT bridge_core
 * turns on pulls V1P down and V1 = V1P - V1M falls.
 Xota1 VDD VSS IB1 Y X V1P V1M VCM1 ota1
 
-* 24 pF a side keeps the fast_hot step of 2 Iu over one cycle under 0.3 V
-Xc1p  V1P X cap_cmim w=126.5e-6 l=126.5e-6 m=1
-Xc1m  V1M Y cap_cmim w=126.5e-6 l=126.5e-6 m=1
+* 54 pF a side: the swing of V1 after reset release goes as 1/C1, and at
+* fast_hot it reached 387 mV with 36 pF
+Xc1p  V1P X cap_cmim w=189.7e-6 l=189.7e-6 m=1
+Xc1m  V1M Y cap_cmim w=189.7e-6 l=189.7e-6 m=1
 
-* reset shorts C1 so ota1 starts from its common mode
-Xrst1p VDD VSS X V1P RST RSTB tgate
-Xrst1m VDD VSS Y V1M RST RSTB tgate
+* Reset is differential. Shorting each C1 instead would tie ota1's outputs
+* to the bridge common mode against its CMFB.
+Xrst1  VDD VSS V1P V1M RST RSTB tgate
+Xrstxy VDD VSS X   Y   RST RSTB tgate
 
 * ----------------------------------------------------------------------------
 * Second integrator, passive sum and quantizer
 * ----------------------------------------------------------------------------
-Xsc  VDD VSS IB2 V1P V1M VCM1 VREF2 P0 P0B P1 P1B EV EVB RST RSTB B1 B2 B3 B4 SP SM V2
-+    sc_integrator
+Xsc  VDD VSS IB2 V1P V1M VREF2 P0 P0B P1 P1B EV EVB RST RSTB B1 B2 B3 B4 B1B B2B B3B B4B
++    SP SM V2 sc_integrator
 Xcmp VDD VSS P3 SP SM DECISION DECISIONB comparator
 
 * ----------------------------------------------------------------------------
-* Phases, delay line and DAC drivers
+* Phase and DAC drivers
 * ----------------------------------------------------------------------------
-Xphase VDD VSS CLK RST_N P0 P1 P2 P3 P0B P1B P2B P3B EV EVB phase_gen
-Xfir   VDD VSS P3B RST_N DECISION B1 B2 B3 B4 B1B B2B B3B B4B S1 S2 S3 S4 J1 J2 J3 J4 BS
-+      fir_dac
+* The sequencer's enables and taps arrive from the logic; these cells make the
+* non-overlap and break-before-make and drive the switch gates.
+Xphase VDD VSS E0_N E1_N E3_N EV_N P0 P0B P1 P1B P3 EV EVB phase_gen
+Xfir   VDD VSS B1 B2 B3 B4 B1B B2B B3B B4B S1 S2 S3 S4 J1 J2 J3 J4 fir_dac
 
 * reset, active high, for the integrator switches
 Xrstn RST  RST_N VDD VSS sg13g2_inv_1
 Xrstp RSTB RST   VDD VSS sg13g2_inv_1
-
-* the decimator samples BS at the start of P1, half a phase after it settled
-Xbsclk BSCLK P1 VDD VSS sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Supply decoupling
@@ -63,7 +64,8 @@ Xdecap VDD VSS cap_cmim w=81.6e-6 l=81.6e-6 m=1
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Routes from the core to ota1 and from ota1 to the SC stage, 2 fF per 10 um.
+* Routes from the core to ota1, from ota1 to the SC stage and of the phase
+* and DAC gate lines, 2 fF per 10 um.
 Cwx  X   VSS 60f
 Cwy  Y   VSS 60f
 Cw1p V1P VSS 40f
@@ -78,5 +80,12 @@ Cwj3 J3  VSS 30f
 Cwj4 J4  VSS 30f
 Cwsp SP  VSS 10f
 Cwsm SM  VSS 10f
+Cwp0 P0  VSS 30f
+Cwq0 P0B VSS 30f
+Cwp1 P1  VSS 30f
+Cwq1 P1B VSS 30f
+Cwev EV  VSS 40f
+Cwew EVB VSS 40f
+Cwp3 P3  VSS 10f
 .ends modulator
 

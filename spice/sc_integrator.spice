@@ -4,8 +4,8 @@
 * cap_cmim PLUS is the top plate. Every bottom plate (MINUS) sits on a driven
 * node, so its larger parasitic never loads INM, SP or SM.
 
-.subckt sc_integrator VDD VSS IB V1P V1M VCM1 VREF2 P0 P0B P1 P1B EV EVB RST RSTB
-+ B1 B2 B3 B4 SP SM V2
+.subckt sc_integrator VDD VSS IB V1P V1M VREF2 P0 P0B P1 P1B EV EVB RST RSTB
++ B1 B2 B3 B4 B1B B2B B3B B4B SP SM V2
 
 * ----------------------------------------------------------------------------
 * Integrator
@@ -46,41 +46,40 @@ Xca_m_rest VDD VSS VREF2 AM  EVB EV tgate
 Xca_m_step VDD VSS VREF2 AM  EV  EVB tgate
 
 * ----------------------------------------------------------------------------
-* Feedforward term, C_F 0.5 pF per side
+* Feedforward term, C_F 0.25 pF per side
 * ----------------------------------------------------------------------------
-Xcf_p      SP  FP  cap_cmim     w=18.2u  l=18.2u
-Xcf_p_rest VDD VSS VCM1  FP  EVB EV tgate
+* Each plate rests on the opposite output of ota1 and steps to its own, so a
+* side moves by the whole of V1P - V1M and no charge is drawn from VCM1.
+* Two 0.25 pF caps give the weight of 0.5 pF stepped from the common mode.
+Xcf_p      SP  FP  cap_cmim     w=12.86u l=12.86u
+Xcf_p_rest VDD VSS V1M   FP  EVB EV tgate
 Xcf_p_step VDD VSS V1P   FP  EV  EVB tgate
-Xcf_m      SM  FM  cap_cmim     w=18.2u  l=18.2u
-Xcf_m_rest VDD VSS VCM1  FM  EVB EV tgate
+Xcf_m      SM  FM  cap_cmim     w=12.86u l=12.86u
+Xcf_m_rest VDD VSS V1P   FM  EVB EV tgate
 Xcf_m_step VDD VSS V1M   FM  EV  EVB tgate
 
 * ----------------------------------------------------------------------------
-* FIR compensation, C_gk 75, 61, 39 and 9 fF
+* FIR compensation, C_gk 33.5, 27.2, 17.4 and 4.0 fF
 * ----------------------------------------------------------------------------
 * A tap at 1 lifts SM and a tap at 0 lifts SP, each by C_gk VDD over the
-* node's total capacitance.
-Xnot1      NB1 B1 VDD VSS sg13g2_inv_1
-Xnot2      NB2 B2 VDD VSS sg13g2_inv_1
-Xnot3      NB3 B3 VDD VSS sg13g2_inv_1
-Xnot4      NB4 B4 VDD VSS sg13g2_inv_1
+* node's total capacitance. The NOR of the inverse bit and EVB is the bit
+* gated by EV.
+Xdrive_m1  GM1 B1B EVB VDD VSS sg13g2_nor2_1
+Xdrive_m2  GM2 B2B EVB VDD VSS sg13g2_nor2_1
+Xdrive_m3  GM3 B3B EVB VDD VSS sg13g2_nor2_1
+Xdrive_m4  GM4 B4B EVB VDD VSS sg13g2_nor2_1
+Xdrive_p1  GP1 B1  EVB VDD VSS sg13g2_nor2_1
+Xdrive_p2  GP2 B2  EVB VDD VSS sg13g2_nor2_1
+Xdrive_p3  GP3 B3  EVB VDD VSS sg13g2_nor2_1
+Xdrive_p4  GP4 B4  EVB VDD VSS sg13g2_nor2_1
 
-Xdrive_m1  GM1 B1  EV VDD VSS sg13g2_and2_1
-Xdrive_m2  GM2 B2  EV VDD VSS sg13g2_and2_1
-Xdrive_m3  GM3 B3  EV VDD VSS sg13g2_and2_1
-Xdrive_m4  GM4 B4  EV VDD VSS sg13g2_and2_1
-Xdrive_p1  GP1 NB1 EV VDD VSS sg13g2_and2_1
-Xdrive_p2  GP2 NB2 EV VDD VSS sg13g2_and2_1
-Xdrive_p3  GP3 NB3 EV VDD VSS sg13g2_and2_1
-Xdrive_p4  GP4 NB4 EV VDD VSS sg13g2_and2_1
-
-Xcg_m1     SM  GM1 cap_cmim     w=7.02u  l=7.02u
-Xcg_m2     SM  GM2 cap_cmim     w=6.33u  l=6.33u
-Xcg_m3     SM  GM3 cap_cmim     w=5.05u  l=5.05u
-Xcg_m4     SM  GM4 cap_cmim     w=2.4u   l=2.4u
-Xcg_p1     SP  GP1 cap_cmim     w=7.02u  l=7.02u
-Xcg_p2     SP  GP2 cap_cmim     w=6.33u  l=6.33u
-Xcg_p3     SP  GP3 cap_cmim     w=5.05u  l=5.05u
-Xcg_p4     SP  GP4 cap_cmim     w=2.4u   l=2.4u
+Xcg_m1     SM  GM1 cap_cmim     w=4.67u  l=4.67u
+Xcg_m2     SM  GM2 cap_cmim     w=4.21u  l=4.21u
+Xcg_m3     SM  GM3 cap_cmim     w=3.35u  l=3.35u
+Xcg_m4     SM  GM4 cap_cmim     w=1.58u  l=1.58u
+Xcg_p1     SP  GP1 cap_cmim     w=4.67u  l=4.67u
+Xcg_p2     SP  GP2 cap_cmim     w=4.21u  l=4.21u
+Xcg_p3     SP  GP3 cap_cmim     w=3.35u  l=3.35u
+Xcg_p4     SP  GP4 cap_cmim     w=1.58u  l=1.58u
 
 .ends sc_integrator

@@ -1,5 +1,5 @@
 # ============================================================================
-# decimator_bench.tcl    decimator testbench and reset test under Icarus
+# decimator_bench.tcl    logic testbenches and reset test under Icarus
 # ============================================================================
 
 namespace eval decimator_bench {
@@ -53,14 +53,31 @@ proc decimator_bench::parse {text count figure} {
     return [scan $value %d]
 }
 
+# The three figures in the order they are printed, each named by the bench
+# whose output could not be read.
+proc decimator_bench::figures {bench sequencer reset} {
+    set lines {}
+    foreach {name text count figure label} [list \
+            decimator_tb $bench     checks  failures failures \
+            sequencer_tb $sequencer checks  failures sequencer_failures \
+            logic_reset_tb $reset   samples unknowns reset_unknowns] {
+        if {[catch {parse $text $count $figure} value]} {
+            error "$name: $value"
+        }
+        lappend lines "$label = $value"
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-proc decimator_bench::simulate {design bench work} {
+proc decimator_bench::simulate {sources bench work} {
     set iverilog [tool iverilog]
     set vvp [tool vvp]
-    set image [file join $work [file rootname [file tail $bench]].vvp]
-    run $iverilog -g2012 -o $image $design $bench
+    set top [file rootname [file tail $bench]]
+    set image [file join $work $top.vvp]
+    run $iverilog -g2012 -s $top -o $image {*}$sources $bench
     return [run $vvp -n $image]
 }
 
@@ -82,13 +99,14 @@ proc decimator_bench::main {argv} {
     }
     file mkdir $work
 
-    set bench [simulate $design [file join $root rtl decimator_tb.sv] $work]
-    set reset [simulate $design [file join $root rtl decimator_reset_tb.sv] $work]
-    set failures [parse $bench checks failures]
-    set unknowns [parse $reset samples unknowns]
+    set sources [list $design \
+        [file join $root rtl sequencer.sv] \
+        [file join $root rtl solidbridge_logic.sv]]
+    set bench     [simulate $sources [file join $root rtl decimator_tb.sv] $work]
+    set sequencer [simulate $sources [file join $root rtl sequencer_tb.sv] $work]
+    set reset     [simulate $sources [file join $root rtl logic_reset_tb.sv] $work]
 
-    puts "failures = $failures"
-    puts "reset_unknowns = $unknowns"
+    puts [join [figures $bench $sequencer $reset] "\n"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

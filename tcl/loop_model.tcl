@@ -157,8 +157,8 @@ proc loop::ratios {coefficients alpha_per_vdd} {
 # ----------------------------------------------------------------------------
 
 proc loop::design {} {
-    # alpha = VT T / (Ru C1), VT = 0.64 VDD, T = 2 us, Ru = 370 kOhm, C1 = 24 pF
-    set alpha_per_vdd [expr {0.64 * 2e-6 / (370e3 * 24e-12)}]
+    # alpha = VT T / (Ru C1), VT = 0.64 VDD, T = 2 us, Ru = 370 kOhm, C1 = 54 pF
+    set alpha_per_vdd [expr {0.64 * 2e-6 / (370e3 * 54e-12)}]
     set alpha [expr {1.2 * $alpha_per_vdd}]
     set coefficients [solve 0.5 0.4]
     return [dict create coefficients $coefficients alpha $alpha alpha_per_vdd $alpha_per_vdd]

@@ -35,5 +35,8 @@ set status [catch {
 expect "bench runs on the fault" [expr {$status == 0}]
 expect "bench reports failures" \
     [expr {[regexp -line {^failures = ([0-9]+)$} $output -> count] && $count > 0}]
+expect "bench reports every figure" \
+    [expr {[regexp -line {^sequencer_failures = [0-9]+$} $output]
+           && [regexp -line {^reset_unknowns = [0-9]+$} $output]}]
 
 finish

@@ -89,4 +89,73 @@ check_error "events without DVALID" \
     {measure::first_valid_word [file join $cases decimator_events_never.txt] 4}
 check_error "events missing" {measure::first_valid_word [file join $cases no_events.txt] 4}
 
+# ----------------------------------------------------------------------------
+# Latch to flip-flop margin
+# ----------------------------------------------------------------------------
+
+# Clock rises every 2 us and falls 1 us later. Phase 3 (phase3_n low) starts
+# at the rise at 2 and ends at the rise at 4, and again from 6 to 8, so only
+# the rises at 4 and 8 sample. The decision moves at 3.1 and 6.5 us: margins
+# 0.9 and 1.5 us. A change at 5.2 us precedes the non-sampling rise at 6.
+proc latch_rows {first second} {
+    return [list \
+        {0.0 0 U 1} {1.0 0 0 1} {2.0 1 0 0} {2.5 0 0 0} [list $first 0 1 0] \
+        {4.0 1 1 1} {5.0 0 1 1} {5.2 0 0 1} {6.0 1 0 0} {7.0 0 0 0} \
+        [list $second 0 1 0] {8.0 1 1 1} {9.0 0 1 1}]
+}
+check_near "latch margin" [measure::latch_margin [latch_rows 3.1 6.5] 0.5] 0.9 1e-12
+check_near "latch margin other order" [measure::latch_margin [latch_rows 3.5 7.1] 0.5] 0.5 1e-12
+check_near "latch margin after start" [measure::latch_margin [latch_rows 3.1 6.5] 5.0] 1.5 1e-12
+# a change on the sampling edge itself leaves no margin
+set rows [latch_rows 3.1 6.5]
+lset rows 5 {4.0 1 0 1}
+check_near "latch change at the edge" [measure::latch_margin $rows 0.5] 0.0 1e-12
+check_error "latch no edge" {measure::latch_margin [latch_rows 3.1 6.5] 9.5}
+check_error "latch unknown decision" {measure::latch_margin {{0 0 U 1} {1 0 U 0} {2 1 U 1}} 0}
+
+set rows [measure::read_events [file join $cases latch_events.txt] 3]
+check_equal "events row count" [llength $rows] 7
+check_near "events time" [lindex $rows 1 0] 2e-6 1e-15
+check_equal "events levels" [lrange [lindex $rows 1] 1 end] {1 U 0}
+check_near "latch margin from file" [measure::latch_margin $rows 0] 1.55e-6 1e-12
+check_error "events missing" {measure::read_events [file join $cases no_such_file.txt] 3}
+check_error "events garbled" {measure::read_events [file join $cases latch_events_garbled.txt] 3}
+check_error "events wrong width" {measure::read_events [file join $cases latch_events.txt] 2}
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+check_near "cpu children" [measure::child_cpu_seconds "0m0.004s 0m0.001s\n1m2.500s 0m0.250s"] 62.75 1e-9
+check_near "cpu shell ignored" [measure::child_cpu_seconds "5m0.000s 0m0.000s\n0m1.000s 0m0.000s"] 1.0 1e-9
+check_error "cpu one line" {measure::child_cpu_seconds "0m1.000s 0m0.000s"}
+check_error "cpu garbled" {measure::child_cpu_seconds "0m0.0s 0m0.0s\n1.5s 0m0.1s"}
+check_error "cpu empty" {measure::child_cpu_seconds ""}
+
+# ----------------------------------------------------------------------------
+# Sampled bits and the sinc2 window
+# ----------------------------------------------------------------------------
+
+# CLK rises at 1, 2, 3 and 4; STROBE is high before the rises at 2 and 4 and
+# changes on the rises themselves, as the logic's outputs do. BS is 1 before
+# the rise at 2 and 0 before the rise at 4, so the bits are 1 then 0.
+set rows {
+    {0.0 0 0 0} {1.0 1 1 1} {1.5 0 1 1} {2.0 1 0 0} {2.5 0 0 0}
+    {3.0 1 0 1} {3.5 0 0 1} {4.0 1 1 0} {4.5 0 1 0}
+}
+set bits [measure::sampled_bits $rows]
+check_equal "sampled bit count" [llength $bits] 2
+check_equal "sampled bits in order" [lmap pair $bits {lindex $pair 1}] {1 0}
+check_near "sampled time" [lindex $bits 1 0] 4.0 1e-12
+check_error "sampled unknown bit" {measure::sampled_bits {{0 0 U 1} {1 1 0 0}}}
+
+check_equal "window of ones" [measure::window_sum [lrepeat 8 1] 4] 16
+check_equal "window newest weight" [measure::window_sum {0 0 0 0 0 0 0 1} 4] 1
+check_equal "window peak weight" [measure::window_sum {0 0 0 0 1 0 0 0} 4] 4
+check_equal "window oldest weight" [measure::window_sum {1 0 0 0 0 0 0 0} 4] 0
+check_equal "window older bits ignored" [measure::window_sum {1 1 0 0 0 0 1 0 0 0} 4] 4
+check_error "window too short" {measure::window_sum {1 0 1} 4}
+check_error "window garbled bit" {measure::window_sum {1 0 x 1 0 1 1 0} 4}
+check_error "window zero length" {measure::window_sum {1 0} 0}
+
 finish

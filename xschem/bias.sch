@@ -59,6 +59,7 @@ T {decoupling against the switched-capacitor charge of each cycle} 960 140 0 0 0
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CREF model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l27 lab=VREF2}
 C {lab_pin.sym} 1000 230 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=CCM model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=CCM model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+T {12 pF: the CMFB pair's gate charge moved VCM1 10 mV a cycle with 2.4 pF} 1060 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 170 0 1 {name=l29 lab=VCM1}
 C {lab_pin.sym} 1100 230 0 1 {name=l30 lab=VSS}

@@ -7,6 +7,7 @@
 module decimator (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic [11:0] LEN,
     input  logic        BS,
     output logic [23:0] DOUT,

@@ -14,46 +14,65 @@ A sinc2 decimator turns the 500 kHz bitstream into a code that is a resistance r
                        X, Y = virtual grounds, about 0.32 VDD     |
         X,Y --> ota1 + C1 (CT integrator) --> V1 --> SC integrator (ota2) --+
                                               \--- feedforward ------------+--> comparator --> latch
- latch --> fir_dac: 4 flip-flops and drivers --> DAC switches in bridge_core
- first flip-flop (b[n-1]) --> BS --> decimator (sinc2, SystemVerilog) --> DOUT
- CLK 2 MHz --> phase_gen --> phases P0..P3 of 500 ns, bitstream at 500 kHz
+ transistor level (xschem, SPICE)                                                              |
+ ..............................................................................................|....
+ logic (SystemVerilog, d_cosim in simulation)                                                   v
+ CLK --> sequencer: phase ring, FIR delay line b[n-1]..b[n-4] (preset 1010), BS, strobe <-- DECISION
+           |  phase enables                  |  taps and their inverses        |  BS, strobe
+ ..........|.................................|.................................|...................
+           v                                 v                                 v
+ phase_gen: interlocked drivers     fir_dac: break-before-make drivers    decimator (sinc2) --> DOUT
+ P0, P1, EV with 1 ns gaps, P3      S and J of every DAC tap
 ```
+
+The logic runs in ngspice as event-driven SystemVerilog under one d_cosim instance. Every cell
+whose output drives a switch gate or a capacitor plate, the interlocks in front of those cells,
+the comparator and its latch are transistors. CLK is divided into phases P0 to P3 of 500 ns,
+so the bitstream runs at 500 kHz, and every phase edge follows a rising CLK edge.
 
 ## 1 Results
 
 The state of each row of the specification is given in the following table. Every figure is
-the worst over its corners and mismatch samples in the `signoff run` of `make check` on a clean
-clone, on the leaf schematics (transistors with junction areas and estimated wire loads) and the
-hand-written levels above them. Rows that are not met stand in `signoff/pending`.
+the worst over its corners and mismatch samples in the `signoff run` of `make check`, on the
+leaf schematics (transistors with junction areas and estimated wire loads) and the hand-written
+levels above them, so every figure is a schematic figure. No figure comes from an extracted
+layout, because the core is not drawn yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corners |
 |-----|-------|--------|----------------|
-| Conversion at typical, 256 cycles | 0.3 % FS | not met: no run reached its first DVALID | conversion, typ (ngspice stops at 117 of 596 us) |
-| Conversion at every corner | 1 % FS | not met: no run reached its first DVALID | conversion, all five corners |
+| Conversion at typical, 256 cycles | 0.3 % FS | 0.0357 % FS | conversion, typ |
+| Conversion at every corner | 1 % FS | not met: slow_hot stops with a timestep too small at 443.5 us; the other four corners give 0.0051 to 0.0929 % FS | conversion, five corners |
+| Conversion, mismatch at slow_cold | 1 % FS | not met: sample 2 stops at 65.5 us; sample 1 gives 0.1702 % FS | conversion, two seeds |
 | ota1 DC gain, 40 samples | 50 dB min | 64.7 dB | ota1_dc, slow_cold and slow_hot |
 | ota1 output common mode, 40 samples | 100 mV max | 13.5 mV | ota1_dc, slow_cold and slow_hot |
-| ota1 pair and tail saturation, 40 samples | 50 mV min | 146 mV | ota1_dc, slow_cold and slow_hot |
-| ota1 integrator phase margin | 45 deg min | 54.1 deg | ota1_loop, five corners |
-| ota1 CMFB phase margin | 45 deg min | 58.8 deg | ota1_loop, five corners |
+| ota1 pair and tail saturation, 40 samples | 50 mV min | 145.9 mV | ota1_dc, slow_cold and slow_hot |
+| ota1 integrator phase margin | 45 deg min | 50.4 deg | ota1_loop, five corners |
+| ota1 CMFB phase margin | 45 deg min | 66.2 deg | ota1_loop, five corners |
 | ota2 integrator phase margin | 45 deg min | 78.4 deg | ota2_loop, five corners |
-| DAC switch on-resistance | 2 % of a unit max | 0.28 % (schematic; the core is not drawn yet) | switch_ron, slow_cold |
+| DAC switch on-resistance | 2 % of a unit max | 0.28 % (schematic; the extracted-core row waits for the drawn core) | switch_ron, slow_cold |
 | Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
+| Model agreement | 0.2 % FS | not built yet (model) | |
 | Resolution, 10 ms conversion | 5 mK max | not built yet | |
 | Error after the one-point trim | 2.0 C max | not built yet (model) | |
-| Power at typical, logic included | 80 uW max | not measured: no conversion completed | |
-| Decimator flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
+| Power at typical, logic included | 80 uW max | not met yet: 46.8 uW for the transistor circuit alone, the logic's share waits for its routed netlist | conversion, typ |
+| Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
 
-The design's own rows hold as follows in the same run: phase gap 0.059 ns and DAC
-break-before-make gap 0.018 ns (least, fast_cold), no sequence, preset or shift error in the
-delay line, SC step error 0.30 %, passive-sum weight error 0.71 %, comparator resolve time 2.1 ns
-for 1 mV with no wrong decision.
+The design's own rows hold as follows in the same run. The SC phase gap is 1.41 ns and the DAC
+break-before-make gap 0.92 ns, both least at fast_cold and both still 1.41 and 0.96 ns with
+twice the estimated wire load. The sequencer bench and the reset test of the whole logic find
+no failure and no unknown output. With RST_N low, ota1's output common mode is 5.9 mV from its
+target and its pair and tail keep 175 mV of saturation at slow_cold. The SC step error is
+0.55 %, the passive-sum weight error 0.65 %, and the comparator resolves 1 mV in 2.1 ns with no
+wrong decision. In the conversions that complete, the largest swing of V1 from VCM1 is
+277.2 mV (fast_hot, limit 300 mV) and the least margin from the latch output's last change to
+the first flip-flop's sampling edge is 481.7 ns (slow_cold, limit 100 ns). These two rows and
+the count of steps that ngspice took back after the logic had advanced are not measured at
+slow_hot, where the conversion stops.
 
-One conversion run (288 cycles, 576 us) is far over its budget of 12 CPU minutes. A run of the
-conversion deck without the decimator, stopped at 200 us at typical, took 967 CPU seconds
-(70,249 time points), so a whole run needs at least 48 CPU minutes in ngspice 45 on this
-machine. A run at fast_hot had not reached its first DVALID after 82 CPU minutes.
-The conversion bench is therefore cut at 20 minutes, and `make check` took 20 minutes (1206 s)
-on 8 cores. No figure comes from an extracted layout yet, because the core is not drawn yet.
+One conversion (596.5 us of circuit time) took 802 CPU seconds at typ and 831 to 924 s at the
+other corners that complete, against a budget of 15 CPU minutes (900 s) and an aim of 10, with
+eight simulations sharing the machine. Conversion runs, section 1, lists every run. `make check`
+took 946 s (16 minutes) of wall time on 8 cores in the run that gave these figures.
 
 ## 2 Set-up
 
@@ -66,14 +85,17 @@ make            # one conversion at typical: trim code, DC balance, converted va
 make check      # netlists, tests, signoff run on every configuration, then the open items
 ```
 
-`make conversion-full CORNER=typ` runs one whole conversion without the 20-minute cut that
-the sign-off run puts on it; its results are recorded in the Conversion runs document under doc/.
+`make conversion CORNER=fast_cold` runs the conversion at another corner, and
+`make conversion-reference CORNER=typ` runs it with the reference numerical settings (reltol
+1e-4, gear), which take about three times as long. Their results are recorded in the Conversion
+runs document under doc/.
 
 `.ci/run` installs the Debian packages the scripts use and runs `make check`.
 
-Sign-off is decided by the last line that `signoff run signoff/solidbridge.toml` prints. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in
-`signoff/pending`, which `make check` prints at the end.
+Sign-off is decided by the last line that `signoff run` prints for each configuration
+(`signoff/solidbridge.toml` for the converter, `signoff/core.toml` for the drawn bridge core).
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list
+in `signoff/pending`, which `make check` prints at the end.
 
 ## 3 Ports
 
@@ -83,13 +105,19 @@ The hard IP has the ports in the following table.
 |------------|-----------|-------------|
 | VDD, VSS   | supply    | 1.08 to 1.32 V, shared by analog and logic |
 | CLK        | input     | 2 MHz clock, 50 % duty |
-| RST_N      | input     | asynchronous reset, active low; shorts C1 and C2, presets the delay line, clears the decimator |
+| RST_N      | input     | asynchronous reset, active low; shorts V1P to V1M, X to Y and C2, presets the delay line, clears the decimator |
 | IBIAS      | input     | bias current sunk into the IP, 1.0 uA nominal, 0.9 to 1.1 uA |
 | TRIM[2:0]  | input     | Rp range trim, static, code 4 nominal |
 | LEN[11:0]  | input     | decimator half length R; 128 gives a 256-cycle conversion, 2500 gives 10 ms |
 | BS         | output    | bitstream, one bit each 2 us |
 | DOUT[23:0] | output    | sinc2 result, full scale R squared |
 | DVALID     | output    | one bitstream-clock pulse when DOUT holds a full window |
+
+The count after reset starts at the first rising CLK edge after RST_N rises (t1), which starts
+phase 1. The delay line shifts for the first time at t1 + 3 T_CLK, the decimator takes that bit
+at t1 + 4 T_CLK and counts 32 bits to let the loop settle, and DVALID first rises with bit
+32 + 2 LEN, at t1 + 4 T_CLK (32 + 2 LEN). With RST_N released at 20.1 us and LEN 128 that is
+596.5 us. The sequencer bench and the conversion bench check this to the cycle.
 
 ## 4 Layout of the project
 
@@ -99,9 +127,9 @@ The project's files are arranged as in the following table.
 |-----------|----------|
 | xschem/   | leaf schematics: bridge_core, ota1, ota2, tgate, comparator, bias, phase_gen, fir_dac |
 | spice/    | hand-written levels above the leaves: sc_integrator, modulator |
-| rtl/      | decimator and its benches in SystemVerilog |
+| rtl/      | sequencer, decimator, their top and its d_cosim wrapper, and their benches in SystemVerilog |
 | benches/  | ngspice decks and the conversion bench |
-| tcl/      | loop model and the measurements the benches use |
+| tcl/      | loop model, logic bench and the measurements the benches use |
 | tests/    | tests of the measurements and the model, test inputs, planted faults |
 | signoff/  | sign-off configuration, locked limits and the open list |
-| doc/      | design review and design failures |
+| doc/      | design review, design failures and the record of conversion runs |
