@@ -202,6 +202,7 @@ set window_start [expr {$dvalid - 2 * $length * $cycle}]
 set power [measure::average_power_uw $rows $vdd $window_start $dvalid]
 set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
     [result $output v1m_high] [result $output v1m_low] [result $output vcm1]]
+set vcm1_excursion [expr {[result $output vcm1_high] - [result $output vcm1_low]}]
 set latch [measure::latch_margin [measure::read_events [file join $dir latch_events.txt] 3] \
     $reset_release]
 if {![regexp -line {^Transient timepoints = (\d+)} $output -> points]} {
@@ -219,6 +220,7 @@ puts [format "error_pct_fs = %.4f" [measure::error_pct_fs $density $mu_dc]]
 puts [format "first_valid_us = %.3f" [expr {1e6 * $dvalid}]]
 puts [format "power_analog_uw = %.2f" $power]
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]
+puts [format "vcm1_excursion_mv = %.1f" [expr {1000.0 * $vcm1_excursion}]]
 puts [format "latch_margin_ns = %.1f" [expr {1e9 * $latch}]]
 puts [format "time_reversals = %d" $time_reversals]
 puts [format "transient_cpu_s = %.0f" $cpu_seconds]

@@ -111,6 +111,8 @@ meas tran v1p_low  min v(v1p) from=$::reset_release to=$::first_valid
 meas tran v1m_high max v(v1m) from=$::reset_release to=$::first_valid
 meas tran v1m_low  min v(v1m) from=$::reset_release to=$::first_valid
 meas tran vcm1     avg v(xmod.vcm1) from=$::reset_release to=$::first_valid
+meas tran vcm1_high max v(xmod.vcm1) from=$::reset_release to=$::first_valid
+meas tran vcm1_low  min v(xmod.vcm1) from=$::reset_release to=$::first_valid
 let supply_current = -i(vsupply)
 wrdata $::dir/supply.txt supply_current
 [event_control]
@@ -123,7 +125,7 @@ wrdata $::dir/supply.txt supply_current
 
 proc swing_echoes {} {
     set lines ""
-    foreach name {v1p_high v1p_low v1m_high v1m_low vcm1} {
+    foreach name {v1p_high v1p_low v1m_high v1m_low vcm1 vcm1_high vcm1_low} {
         append lines "echo \"$name = \$&$name\"\n"
     }
     return $lines

@@ -140,6 +140,13 @@ reset, because the feedforward capacitors rested on it. Each feedforward capacit
 the opposite output of ota1 and steps to its own, so it moves by V1P - V1M and VCM1 carries no
 switched charge. Two capacitors of 0.25 pF give the weight of the former 0.5 pF.
 
+VCM1 now carries 12 pF, which its divider (555 kOhm seen from the tap) charges with a time
+constant of 6.7 us. After the supply ramp that ends at 10 us, VCM1 is still about 80 mV below its
+final value when the bench releases RST_N at 20.1 us, and it settles within the 32 bits that the
+decimator lets pass before its first window. The conversion bench prints the whole excursion of
+VCM1 from reset release to the first DVALID (vcm1_excursion_mv), and the integrator swing is
+taken from its mean, so both figures include this settling.
+
 1.14 Phase gaps of one gate delay
 ---------------------------------
 
