@@ -118,17 +118,47 @@ Earlier runs on the way to this design are recorded in the following list.
 2 Numerical settings
 ====================
 
-The conversion deck sets reltol 1e-3, chgtol 5e-14 and gear integration, and restores trtol 7
+The conversion deck sets reltol 1e-3, chgtol 5e-14, gear integration and event iteration limits of 100, and restores trtol 7
 with ``set xtrtol=7``. The following table compares it at typical with the reference settings,
 reltol 1e-4 and gear with the default charge tolerance of 1e-14, on the same deck
 (``make conversion-reference``).
 
-@OPTIONS@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 12 12 12 10
+
+   * - Settings
+     - DOUT
+     - Error, % FS
+     - V1 swing, mV
+     - Power, uW
+     - CPU s
+     - Points
+   * - chosen (``make check``)
+     - 8600
+     - 0.0357
+     - 104.6
+     - 46.81
+     - 802
+     - 68,810
+   * - reference (``make conversion-reference``)
+     - 8595
+     - 0.0052
+     - 88.2
+     - 45.19
+     - 2629
+     - 250,000
+
+The converted values differ by 5 LSB, 0.031 % FS, against the 0.05 % FS allowed between the two
+settings. Neither run took a step back after the logic had advanced, so d_cosim printed no time
+reversal. The reference run shows a smaller swing of V1 and less supply power, so the chosen
+settings overstate both a little. An earlier pair of runs with C1 of 36 pF gave DOUT 8599 and
+8595.
 
 The charge tolerance sets the least charge error that the step control allows on a capacitor,
 and the kit's logic nodes of a few fF hold a few fC, so with the default each logic edge was
-resolved to a few ps. A tolerance of 5e-14 left the converted value unchanged and cut the time
-points by about a third. A tolerance of 1e-13 saved another 10 % but gave V1 spikes of up to
+resolved to a few ps. In 40 us runs at typical a tolerance of 5e-14 cut the time points by about a third
+(3,406 against 5,238). A tolerance of 1e-13 saved another 10 % but gave V1 spikes of up to
 250 mV at switching instants that the reference run does not have (integrator swing 336 mV at
 typical against 80 mV), so it was not taken.
 

@@ -175,7 +175,10 @@ adc_bridge delays, a PULSE clock, extra breakpoints through the comparator's reg
 larger event-driven iteration limits (maxevtiter and maxopalter of 100) each let one stopping
 deck run through, and then a run at another corner stopped at another phase 3 edge. A
 comparator with the same clock chain, driven by the same d_cosim logic but with ideal sum
-nodes, ran 1000 decisions without a stop. The cause is not found. The conversion deck keeps the
+nodes, ran 1000 decisions without a stop. In the stop of mismatch sample 2 the last accepted
+point, 2.12 ns after the clock edge, has one comparator output at 0.62 V and the latch's set
+input falling through 0.88 V, so the latch output was about to cross the adc_bridge threshold in
+the step that failed, after 921 step backups in the run. The cause is not found. The conversion deck keeps the
 iteration limits of 100, and the stops of the final runs (slow_hot at 443.5 us, mismatch sample
 2 at slow_cold at 65.5 us) stand in the open list as failures of their rows.
 
