@@ -33,7 +33,8 @@ so the bitstream runs at 500 kHz, and every phase edge follows a rising CLK edge
 ## 1 Results
 
 The state of each row of the specification is given in the following table. Every figure is
-the worst over its corners and mismatch samples in the `signoff run` of `make check`, on the
+the worst over its corners and mismatch samples in the `signoff run` of `.ci/run` on a clean
+clone, on the
 leaf schematics (transistors with junction areas and estimated wire loads) and the hand-written
 levels above them, so every figure is a schematic figure. No figure comes from an extracted
 layout, because the core is not drawn yet. Rows that are not met stand in `signoff/pending`.
@@ -69,10 +70,12 @@ the first flip-flop's sampling edge is 481.7 ns (slow_cold, limit 100 ns). These
 the count of steps that ngspice took back after the logic had advanced are not measured at
 slow_hot, where the conversion stops.
 
-One conversion (596.5 us of circuit time) took 802 CPU seconds at typ and 831 to 924 s at the
-other corners that complete, against a budget of 15 CPU minutes (900 s) and an aim of 10, with
-eight simulations sharing the machine. Conversion runs, section 1, lists every run. `make check`
-took 946 s (16 minutes) of wall time on 8 cores in the run that gave these figures.
+One conversion (596.5 us of circuit time) took 776 CPU seconds at typ and 786 to 867 s at the
+other corners that complete, in the run of `.ci/run` on a clean clone, against a budget of 15
+CPU minutes (900 s) and an aim of 10. That run took 894 s of wall time on 8 cores, with all
+seven conversions side by side. A run of `make check` in the working tree gave the same
+figures with the same time points, but three of its conversions took 909 to 924 CPU s.
+Conversion runs, section 1, lists every run.
 
 ## 2 Set-up
 
