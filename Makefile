@@ -7,6 +7,7 @@ XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD        := build
 CONFIG       := signoff/solidbridge.toml
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE   ?= python3
 SCHEMATICS   := $(wildcard xschem/*.sch)
 NETLISTS     := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 TESTS        := $(wildcard tests/test_*.tcl)
@@ -56,13 +57,57 @@ $(BUILD)/rtl/logic_cosim.vvp: rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/se
 	iverilog -g2012 -s logic_cosim -o $@ rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
 
 # ----------------------------------------------------------------------------
+# Bridge core layout
+# ----------------------------------------------------------------------------
+# Magic runs in build/layout, where a stale bridge_core.mag would be loaded
+# in place of a new cell, so old .mag files are removed first.
+
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS     := $(BUILD)/layout/bridge_core.gds
+
+.PHONY: layout layout-png
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/bridge_core.tcl layout/rhigh_layers.py
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.mag $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bridge_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+layout-png: $(CORE_GDS) layout/layout_png.py
+	@mkdir -p doc
+	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/bridge_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossed corners
+# ----------------------------------------------------------------------------
+# The same set that signoff/crossed.toml judges in make check, one bench and
+# corner at a time, with each log kept in build/crossed.
+
+CROSSED_CONFIG  := signoff/crossed.toml
+CROSSED_BENCHES := ota1_dc ota1_loop ota2_loop sc_step comparator timing switch_ron
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
+
+.PHONY: crossed
+
+crossed: netlists
+	@mkdir -p $(BUILD)/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	        --out $(BUILD)/crossed/$$bench.$$corner 2>&1 | tee $(BUILD)/crossed/$$bench.$$corner.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; done; exit $$status
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: netlists rtl
 	@failed=0; for t in $(TESTS); do tclsh $$t || failed=1; done; exit $$failed
 
-check: netlists rtl test
+check: netlists rtl layout test
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

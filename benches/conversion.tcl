@@ -28,12 +28,13 @@ set first_valid   [expr {$first_edge + 4 * $clock_period * ($settle_cycles + 2 *
 
 # Numerical settings of the transient. The chosen set loosens the charge
 # tolerance of the step control, which the kit's fF logic nodes otherwise
-# hold to a few ps at every edge, and allows the event-driven logic 100
-# iterations with the analog solution, where 10 let ngspice stop with a
-# timestep too small as the comparator decided. --reference runs the set
-# that the chosen one is compared with (Conversion runs, section 2).
+# hold to a few ps at every edge; the step-control probes of the deck keep
+# the comparator's regeneration resolved whatever this tolerance is. It
+# allows the event-driven logic 100 iterations with the analog solution.
+# --reference runs the set that the chosen one is compared with
+# (Conversion runs, section 2).
 set option_sets {
-    chosen    "reltol=1e-3 chgtol=5e-14 method=gear maxevtiter=100 maxopalter=100"
+    chosen    "reltol=1e-3 chgtol=1e-13 method=gear maxevtiter=100 maxopalter=100"
     reference "reltol=1e-4 method=gear"
 }
 set options [dict get $option_sets chosen]

@@ -47,6 +47,31 @@ Aout \[phasen0_d phasen1_d phasen3_d evaln_d tap1_d tap2_d tap3_d tap4_d tapn1_d
 "
 }
 
+# ----------------------------------------------------------------------------
+# Step-control probes
+# ----------------------------------------------------------------------------
+# The kit's PSP103 comes in as compiled Verilog-A with no voltage limiting, and
+# ngspice starts each retry of a rejected step from the last Newton iterate.
+# While the StrongARM and its NAND latch regenerate, a step much longer than
+# their time constant (tens of ps) has several solutions, Newton wanders
+# between them, and once it jumped to hundreds of kV on the latch nodes,
+# where the model returns NaN and every retry failed (Design failures,
+# section 1.16). The charges of these fF nodes lie far below the charge
+# tolerance, so the step control never sees them. Each probe copies one
+# differential output through an ideal VCVS onto 300 pF, a state whose
+# truncation error the step control does see: the step follows the
+# regeneration and nothing else. The VCVS inputs draw no current, so the
+# circuit is the same with and without them.
+
+proc step_probes {} {
+    return "
+Eprobe_sa    probe_sa    0 xmod.xcmp.xm xmod.xcmp.xp 1
+Cprobe_sa    probe_sa    0 300p
+Eprobe_latch probe_latch 0 decision xmod.decisionb 1
+Cprobe_latch probe_latch 0 300p
+"
+}
+
 proc event_control {} {
     set outputs [list dvalid_d]
     for {set bit 23} {$bit >= 0} {incr bit -1} { lappend outputs dout_d$bit }
@@ -98,6 +123,7 @@ Ibias   0 ibias $::ibias
 Xmod vdd 0 rst_n ibias trim0 trim1 trim2 e0_n e1_n e3_n ev_n
 + b1 b2 b3 b4 b1b b2b b3b b4b decision v1p v1m v2 modulator
 [logic_lines]
+[step_probes]
 .save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply)
 .tran 10n $stop 0 100n
 

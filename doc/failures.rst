@@ -37,7 +37,10 @@ nodes of the phase generator's flip-flops and decoder, some of them 0.1 V below 
 V1P and V1M already stand 0.26 V below and 0.25 V above VCM1 and still ramp at 0.1 V/us, because
 the preset tap sum of 2 is far above 4 mu (0.79 at fast_cold) for the first cycles after reset.
 That start-up swing is inside the 0.3 V budget but close to it, and it is a lead for the next
-look at both the stops and the R4 case.
+look at both the stops and the R4 case. Section 1.16 later found the mechanism of the stops of the
+comparator, a Newton iterate that runs away inside a regenerating latch until the compiled
+PSP103 returns NaN. Flip-flops are such latches too, but the runs with transistor-level
+flip-flops were not repeated to confirm it.
 
 The stops went away when the flip-flops and the decode left the transistor netlist (section
 1.10). Their internal stack nodes, some of them below ground, had set the step at every clock
@@ -166,21 +169,36 @@ bench now starts in P0, where every plate and both sum nodes are driven.
 1.16 Timestep too small as the comparator decides
 -------------------------------------------------
 
-With the logic under d_cosim, some runs still stop with a timestep too small, always 1.5 to
-2.5 ns after a rising CLK edge that starts phase 3, while the comparator regenerates and its
-latch output, which feeds the logic through an adc_bridge, is about to change. The point of the
-stop repeats exactly for the same deck and moves with every change of the numerical settings.
-Tighter and looser charge tolerances, gmin, rshunt, itl4, trtol 1, backward Euler, the
-adc_bridge delays, a PULSE clock, extra breakpoints through the comparator's regeneration and
-larger event-driven iteration limits (maxevtiter and maxopalter of 100) each let one stopping
-deck run through, and then a run at another corner stopped at another phase 3 edge. A
-comparator with the same clock chain, driven by the same d_cosim logic but with ideal sum
-nodes, ran 1000 decisions without a stop. In the stop of mismatch sample 2 the last accepted
-point, 2.12 ns after the clock edge, has one comparator output at 0.62 V and the latch's set
-input falling through 0.88 V, so the latch output was about to cross the adc_bridge threshold in
-the step that failed, after 921 step backups in the run. The cause is not found. The conversion deck keeps the
-iteration limits of 100, and the stops of the final runs (slow_hot at 443.5 us, mismatch sample
-2 at slow_cold at 65.5 us) stand in the open list as failures of their rows.
+With the logic under d_cosim, some runs still stopped with a timestep too small, always 1.5 to
+2.5 ns after a rising CLK edge that starts phase 3, while the comparator regenerated. Every
+change of the numerical settings moved the stops to another edge or another corner. The stop of
+mismatch sample 2 at slow_cold (65.5 us) repeats exactly and was taken apart. Holding the
+logic's latch input low from 65.45 us on left the stop where it was, so the logic and its
+bridges play no part. After the stop every node voltage and device current was NaN. With
+floating-point traps set around the kit's PSP103, which comes as compiled Verilog-A, the first
+invalid operation was the square root of -3e-8 inside the model, for the PMOS of the inverter
+behind the StrongARM, evaluated at a drain voltage of 28.8 MV and a gate voltage of 577 kV.
+
+In the step that failed (0.55 ns, after steps of 0.15 to 0.27 ns through the regeneration),
+Newton wandered for about 40 iterations with the StrongARM outputs between -0.5 and 1 V, and
+then jumped to those voltages in one iteration. A step much longer than the time constant of a
+regenerating latch (tens of ps) has several solutions, and its Jacobian passes near singular.
+Built-in SPICE models limit the voltages that one Newton iteration may apply, but the compiled
+PSP103 has no limiting, and ngspice starts each retry from the last iterate, so the NaN stayed
+in every retry until the step fell below its minimum. The step control never followed the
+regeneration, because the charges of the latch nodes, a few fC, lie far below the charge
+tolerance. The same wandering flipped the latch output back and forth in runs that completed:
+the final runs before the fix show 13 (typ) and 61 (slow_cold) latch-output changes within
+50 ns of the one before, where the circuit makes one decision a cycle.
+
+The conversion deck now carries two step-control probes. An ideal VCVS copies the StrongARM's
+differential output onto 300 pF, and another copies the latch's differential output. Their
+charges are large enough that the truncation-error control follows each regeneration, and the
+VCVS inputs draw no current, so the circuit is unchanged. With the probes, all seven
+conversions reach their first DVALID, no latch output changes twice within 50 ns, and the swing
+of V1 and the supply power at typical agree with the reference settings (Conversion runs,
+section 2). Because the probes keep the comparator resolved, the charge tolerance could be
+raised to 5e-13, which brought the CPU time back under its budget.
 
 1.17 Conversion over its CPU budget
 -----------------------------------

@@ -30,19 +30,19 @@ C {lab_pin.sym} 200 30 0 1 {name=l2 lab=VT}
 
 T {Rp of node X, trim at its X end} 360 -120 0 0 0.3 0.3 {}
 T {rsil base 0.84 Rp4 (107 kOhm)} 420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RPX0 w=0.5e-6 l=7951e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RPX0 w=0.5e-6 l=7950.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 lab=VT}
 C {lab_pin.sym} 400 30 0 1 {name=l4 lab=PX2}
 T {segment 0.16 Rp4, trim bit 2} 420 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 100 0 0 {name=RPX3 w=0.5e-6 l=1514e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 100 0 0 {name=RPX3 w=0.5e-6 l=1514.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 1 {name=l5 lab=PX2}
 C {lab_pin.sym} 400 130 0 1 {name=l6 lab=PX1}
 T {segment 0.08 Rp4, trim bit 1} 420 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=RPX2 w=0.5e-6 l=757e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=RPX2 w=0.5e-6 l=757.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 1 {name=l7 lab=PX1}
 C {lab_pin.sym} 400 230 0 1 {name=l8 lab=PX0}
 T {segment 0.04 Rp4, trim bit 0} 420 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=RPX1 w=0.5e-6 l=379e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=RPX1 w=0.5e-6 l=378.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l9 lab=PX0}
 C {lab_pin.sym} 400 330 0 1 {name=l10 lab=X}
 T {20 um shorting switches: 2 in series stay under 0.4 % of Rp at slow_cold} 560 40 0 0 0.2 0.2 {}
@@ -63,16 +63,16 @@ C {lab_pin.sym} 540 330 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 540 300 0 1 {name=l22 lab=VSS}
 
 T {Rp of node Y, trim at its Y end} 660 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RPY1 w=0.5e-6 l=379e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RPY1 w=0.5e-6 l=378.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 700 30 0 1 {name=l24 lab=PY0}
-C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RPY2 w=0.5e-6 l=757e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RPY2 w=0.5e-6 l=757.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l25 lab=PY0}
 C {lab_pin.sym} 700 130 0 1 {name=l26 lab=PY1}
-C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RPY3 w=0.5e-6 l=1514e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RPY3 w=0.5e-6 l=1514.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 1 {name=l27 lab=PY1}
 C {lab_pin.sym} 700 230 0 1 {name=l28 lab=PY2}
-C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=RPY0 w=0.5e-6 l=7951e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=RPY0 w=0.5e-6 l=7950.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 1 {name=l29 lab=PY2}
 C {lab_pin.sym} 700 330 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 0 0 0 {name=MTY0 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

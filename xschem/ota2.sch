@@ -17,8 +17,8 @@ C {lab_pin.sym} 180 -50 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 220 -80 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -20 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 220 -50 0 1 {name=l4 lab=VDD}
-T {tail, W/L 2 keeps VDSAT near 0.1 V against 0.27 V of VSD} 640 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, two units for 2 IB so that V2 settles in P1 at slow_hot; W/L 2 keeps VDSAT near 0.1 V against 0.27 V of VSD} 640 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=M2 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -50 0 0 {name=l5 lab=IB}
 C {lab_pin.sym} 620 -80 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 620 -20 0 1 {name=l7 lab=TAIL}
