@@ -212,3 +212,56 @@ the step control from resolving every fF logic node to a few ps, and a clock wit
 whose falling edges set no breakpoint. A clock without breakpoints let ngspice step over the
 rising edge (59 ns late at fast_cold), so a source with no load puts breakpoints at every rising
 edge. Conversion runs, section 2, gives the comparison with the reference settings.
+
+1.18 Second integrator slow at hot corners
+------------------------------------------
+
+The second integrator's step bench held its 1 % bar at typ, slow_cold and fast_hot, the corners
+its rows then named, with a reason that the capacitor ratio holds across corners. The crossed
+corners showed 1.35 % at ff_hot_wcs, and the locked slow_hot gave 2.0 %. V2 looked flat at the
+end of P1, but the error was incomplete settling: ota2 ran on one IB in its tail, and at 125 C
+its unity-gain frequency fell to about 0.5 MHz. A longer input pair lowered it further and
+doubled the error. Two tail units (2 IB) gave 0.44 % at slow_hot and 0.73 % at ff_hot_wcs, and
+both rows of the step bench now hold at every corner.
+
+1.19 No operating point for phase_gen at ss, cold and high supply
+-----------------------------------------------------------------
+
+The timing bench found no operating point at ss, -40 C and 1.32 V, and at slow_cold it passed
+only through the transient fallback. phase_gen closes a ring of three gated stages through
+their busy outputs, which has one state under reset, but Newton did not find it. A nodeset on
+the stage that closes the ring (BUSY_EV and EV low, EVB high) gives the operating point at once.
+
+1.20 First cut of the drawn core
+--------------------------------
+
+The layout script met these faults before the core passed DRC and LVS. Magic loaded a stale
+bridge_core.mag from its run folder and produced empty devices, so the make target now removes
+old .mag files first. The generator takes its via offsets as signed strings (+40 and -40);
+without a sign the vias sat in the middle of the column. The DAC join tracks had one pin each
+and came out at 0.12 um2 (M3.d), so every track is now at least 1 um long. The switches sat
+about 22 um from the nearest substrate tie (LU.b), so a tap strip runs under the switch row,
+tied to VSS in every gap. A ring-tie via left a 0.075 um Metal1 notch (M1.b), a strap centre
+off the 5 nm grid gave 0.195 um Metal4 stubs (M4.a), and stacked vias at the tap ties lacked
+Metal2 (M2.d); pins are now snapped to the grid and the ties carry a Metal2 pad. The folded
+rsil segments each add their own end resistance, which the schematic does not carry: one
+resistor drawn as 189.3 um segments reads 0.69 % higher in ngspice than one resistor of the
+same length (Rs 0.57 %, an rhigh unit 0.065 %). The conversions simulate the extracted core,
+which has them, so only the schematic figures of the core leave them out.
+
+1.21 Conversion on the extracted core over its budget
+-----------------------------------------------------
+
+With the drawn core's extracted netlist in place of its schematic, the conversions of a
+``.ci/run`` on a clean clone had each used more than 27 CPU minutes without reaching their first
+DVALID, and slow_cold stopped with a timestep too small at 43.5 us. Magic's netlist of the core
+has 212 resistor folds and 68 switch fingers where the schematic has 31 resistors and 28
+switches, and 1,633 capacitors, of which 92 % by value reach 212 nets that nothing but
+capacitors touch. Merging the fingers into one device with ng and the folds into one resistor
+of their summed length plus the head length of each fold (1.336 um for rsil, 0.113 um for rhigh,
+the same at -40 and 125 C at typical, but 1.172 and 0.090 um at worst-case resistors) brought
+the device count back to the schematic's, yet a run to 40 us at typical still took more than
+six times the 49 CPU s of the schematic core. The capacitor-only nets, not the devices, hold the
+time. The conversion therefore still runs the core from its schematic with estimated wire
+loads, and the drawn core is judged on its own (drc, lvs, pex and the switch row on the
+extracted netlist).
