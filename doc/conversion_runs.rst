@@ -14,8 +14,7 @@ ngspice reports for the transient. Each run is listed with the run that made it.
 
 The runs of the final design are listed in the following table. They come from ``.ci/run`` on
 a clean clone, with all seven conversions running side by side with the other benches on 8
-cores, and each is a schematic figure. ``make check`` in the working tree gave the same figures
-and time points, with 909 to 924 CPU s for the three slowest runs.
+cores, and each is a schematic figure.
 
 .. list-table::
    :header-rows: 1
@@ -32,83 +31,84 @@ and time points, with 909 to 924 CPU s for the three slowest runs.
      - Power, uW
    * - typ
      - 4
-     - 776
-     - 68,810
+     - 948
+     - 79,801
      - 596.511 us
-     - 0.0357
-     - 104.6
-     - 488.1
-     - 46.81
+     - 0.0113
+     - 88.1
+     - 488.0
+     - 46.56
    * - slow_cold
      - 6
-     - 857
-     - 71,587
+     - 939
+     - 78,493
      - 596.511 us
-     - 0.0051
-     - 190.7
-     - 481.7
-     - 33.03
+     - 0.0091
+     - 191.1
+     - 487.3
+     - 34.05
    * - slow_hot
      - 6
-     - 579 to the stop
-     - 50,589
-     - stopped at 443.5 us
-     -
-     -
-     -
-     -
+     - 902
+     - 78,691
+     - 596.511 us
+     - 0.0314
+     - 129.5
+     - 487.3
+     - 34.50
    * - fast_cold
      - 1
-     - 867
-     - 73,908
-     - 596.506 us
-     - 0.0169
-     - 185.2
+     - 940
+     - 80,774
+     - 596.511 us
+     - 0.0147
+     - 186.2
      - 488.4
-     - 63.07
+     - 64.53
    * - fast_hot
      - 1
-     - 786
-     - 69,584
-     - 596.511 us
-     - 0.0929
-     - 277.2
-     - 488.5
-     - 65.92
+     - 957
+     - 79,157
+     - 596.509 us
+     - 0.0300
+     - 132.5
+     - 488.2
+     - 63.38
    * - slow_cold, sample 1
      - 7
-     - 858
-     - 72,105
+     - 998
+     - 84,340
      - 596.511 us
-     - 0.1702
+     - 0.1661
      - 195.8
-     - 486.2
-     - 34.09
+     - 486.4
+     - 35.13
    * - slow_cold, sample 2
-     -
-     -
-     - 6,603
-     - stopped at 65.5 us
-     -
-     -
-     -
-     -
+     - 7
+     - 1003
+     - 84,672
+     - 596.511 us
+     - 0.0138
+     - 199.0
+     - 487.0
+     - 34.24
 
-The stops are a timestep too small as the comparator decides after a phase 3 edge (Design
-failures, section 1.16). For each completed run the decimator's result equals the sinc2 window
-of the bits that it took, DVALID comes at the cycle the sequencer defines, and the logic saw
-no step taken back. Every completed run stays under the budget of 15 CPU minutes and over the
-aim of 10. Most of the time points lie in the first 2 ns after each rising clock edge, where
-the driver cells switch. The excursion of VCM1 from reset release to the first DVALID is 31.6
-to 150.2 mV, most of it the settling of VCM1 after the supply ramp (Design failures, section
-1.13). Power is the ngspice supply power of the transistor circuit
-over the judged window, without the logic.
+Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
+decimator's result equals the sinc2 window of the bits that it took. No run took a step back
+after the logic had advanced, and no latch output changed twice within 50 ns. Every run is
+over the budget of 15 CPU minutes, by up to 11.5 % (sample 2), and over the aim of 10. The time
+goes to the step control that follows the comparator's regeneration (section 2). The
+excursion of VCM1 from reset release to the first DVALID is 26.9 to 149.5 mV, most of it the
+settling of VCM1 after the supply ramp (Design failures, section 1.13). Power is the ngspice
+supply power of the transistor circuit over the judged window, without the logic. ota2 runs
+twice its former tail current since these runs (Design failures, section 1.18), which adds
+about 1.4 uW at typ.
 
 Earlier runs on the way to this design are recorded in the following list.
 
-- C1 of 36 pF, clock with tanh edges and an edge marker, chgtol 1e-13: all five corners
-  converted within 0.0234 to 0.1173 % FS in 725 to 783 CPU s, but V1 showed spikes at
-  switching instants (integrator swing 336 mV at typ against 80 mV at the reference settings).
+- C1 of 36 pF, clock with tanh edges and an edge marker, chgtol 1e-13, no step-control probes:
+  all five corners converted within 0.0234 to 0.1173 % FS in 725 to 783 CPU s, but V1 showed
+  spikes at switching instants (integrator swing 336 mV at typ against 80 mV).
 - C1 of 36 pF, chgtol 5e-14: typ, slow_hot and fast_hot converted (0.0296 to 0.0807 % FS, 820
   to 914 CPU s); fast_cold stopped at 383.5 us, slow_cold at 339.5 us and mismatch sample 2 at
   389.5 us. fast_hot swung 395 mV, 387 mV of it in the start-up transient, which led to C1 of
@@ -116,13 +116,35 @@ Earlier runs on the way to this design are recorded in the following list.
 - C1 of 54 pF with a PULSE clock: typ, slow_cold, fast_hot and both mismatch samples converted
   (0.0002 to 0.17 % FS, 872 to 1004 CPU s); fast_cold stopped at 495.5 us and slow_hot at
   433.5 us.
+- C1 of 54 pF, chgtol 5e-14, no probes, from ``.ci/run`` on a clean clone: typ, slow_cold,
+  fast_cold, fast_hot and sample 1 converted within 0.0051 to 0.1702 % FS in 776 to 867 CPU s,
+  with V1 swings up to 277.2 mV; slow_hot stopped at 443.5 us and sample 2 at 65.5 us. These
+  runs show 13 (typ) and 61 (slow_cold) latch-output changes within 50 ns of the one before.
+- Probes and chgtol 1e-13, before ota2's tail was doubled, with the working tree's runs side by
+  side with eleven other simulations: all eight conversions (the five corners, slow_cold once
+  more and both samples) converted within 0.0051 to 0.1641 % FS in 977 to 1088 CPU s, with V1
+  swings of 87.9 mV at typ to 198.8 mV.
+- Probes and chgtol 5e-13, the same circuit: fast_cold, fast_hot and slow_hot converted in 734
+  to 746 CPU s, but typ stopped at 561.5 us, slow_cold at 501.5 us and sample 2 at 123.5 us,
+  so the looser tolerance leaves other latches of the circuit unresolved.
+- Probes and chgtol 1e-13 with the drawn core's extracted netlist in place of its schematic,
+  from ``.ci/run`` on a clean clone: the conversions had used more than 27 CPU minutes each
+  without reaching their first DVALID when the run was stopped, and slow_cold stopped at 43.5 us
+  (Design failures, section 1.21).
 
 2 Numerical settings
 ====================
 
-The conversion deck sets reltol 1e-3, chgtol 5e-14, gear integration and event iteration limits of 100, and restores trtol 7
-with ``set xtrtol=7``. The following table compares it at typical with the reference settings,
-reltol 1e-4 and gear with the default charge tolerance of 1e-14, on the same deck
+The conversion deck sets reltol 1e-3, chgtol 1e-13, gear integration and event iteration limits
+of 100, and restores trtol 7 with ``set xtrtol=7``. It also carries two step-control probes: an
+ideal VCVS copies the StrongARM's differential output onto 300 pF, and another copies the NAND
+latch's. The kit's PSP103 has no voltage limiting, so a Newton iterate that runs away inside a
+regenerating latch reaches voltages where the model returns NaN, and ngspice retries from that
+iterate until the step is too small (Design failures, section 1.16). The probes' charges make
+the truncation-error control follow each regeneration, and their inputs draw no current, so
+the circuit is the same with and without them. The following table compares the chosen
+settings at typical with the reference settings, reltol 1e-4 and gear with the default charge
+tolerance of 1e-14, on the same deck with its probes, before ota2's tail was doubled
 (``make conversion-reference``).
 
 .. list-table::
@@ -136,33 +158,35 @@ reltol 1e-4 and gear with the default charge tolerance of 1e-14, on the same dec
      - Power, uW
      - CPU s
      - Points
-   * - chosen (``make check``)
-     - 8600
-     - 0.0357
-     - 104.6
-     - 46.81
-     - 802
-     - 68,810
-   * - reference (``make conversion-reference``)
+   * - chosen
+     - 8596
+     - 0.0113
+     - 87.9
+     - 45.18
+     - 999
+     - 79,323
+   * - reference
      - 8595
      - 0.0052
      - 88.2
      - 45.19
-     - 2629
-     - 250,000
+     - 3058
+     - 299,590
 
-The converted values differ by 5 LSB, 0.031 % FS, against the 0.05 % FS allowed between the two
-settings. Neither run took a step back after the logic had advanced, so d_cosim printed no time
-reversal. The reference run shows a smaller swing of V1 and less supply power, so the chosen
-settings overstate both a little. An earlier pair of runs with C1 of 36 pF gave DOUT 8599 and
-8595.
+The converted values differ by 1 LSB, 0.006 % FS, against the 0.05 % FS allowed between the two
+settings, and the swing of V1 and the supply power agree within 0.3 mV and 0.01 uW. Neither run
+took a step back after the logic had advanced, so d_cosim printed no time reversal. Both runs
+were made in the working tree side by side with other simulations, which is why the chosen
+run's CPU time is above that of the clean-clone run. Before the probes, the chosen settings
+(chgtol 5e-14) gave DOUT 8600 against 8595 and a V1 swing of 104.6 mV against 88.2 mV, so part
+of the swing and of the error was numerical.
 
 The charge tolerance sets the least charge error that the step control allows on a capacitor,
 and the kit's logic nodes of a few fF hold a few fC, so with the default each logic edge was
-resolved to a few ps. In 40 us runs at typical a tolerance of 5e-14 cut the time points by about a third
-(3,406 against 5,238). A tolerance of 1e-13 saved another 10 % but gave V1 spikes of up to
-250 mV at switching instants that the reference run does not have (integrator swing 336 mV at
-typical against 80 mV), so it was not taken.
+resolved to a few ps. With the probes in place, 1e-13 is the loosest tolerance that let every
+conversion complete; 5e-13 saved a quarter of the CPU time but stopped three of eight runs.
+In runs to 65.45 us of the deck that had stopped, chgtol 1e-13 with the StrongARM's probe took
+about the same CPU time as chgtol 5e-14 without probes, and the latch's probe added about 10 %.
 
 The following settings were tried and not taken:
 
@@ -173,6 +197,9 @@ The following settings were tried and not taken:
   from a few ps, which cost about 19 time points a falling edge.
 - A marker pulse of 1 ps edges, dac_bridge edges of 0.2 ns and a maximum step of 200 ns each
   gave more time points than the chosen deck in 40 us runs at typical.
+- KLU in place of Sparse took the same CPU time in a run to 65.45 us.
+- A probe on the product of the StrongARM's outputs, rather than their difference, cost more
+  time points.
 
 3 Runs of the first cut
 =======================

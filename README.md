@@ -34,54 +34,58 @@ so the bitstream runs at 500 kHz, and every phase edge follows a rising CLK edge
 
 The state of each row of the specification is given in the following table. Every figure is
 the worst over its corners and mismatch samples in the `signoff run` of `.ci/run` on a clean
-clone, on the
-leaf schematics (transistors with junction areas and estimated wire loads) and the hand-written
-levels above them, so every figure is a schematic figure. No figure comes from an extracted
-layout, because the core is not drawn yet. Rows that are not met stand in `signoff/pending`.
+clone, and says where it comes from. The converter is simulated on its leaf schematics
+(transistors with junction areas and estimated wire loads) and the hand-written levels above
+them. The bridge core is drawn, and its own configuration judges its extracted netlist. The
+conversion on the extracted core is still open (Design failures, section 1.21). Rows that are
+not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corners |
 |-----|-------|--------|----------------|
-| Conversion at typical, 256 cycles | 0.3 % FS | 0.0357 % FS | conversion, typ |
-| Conversion at every corner | 1 % FS | not met: slow_hot stops with a timestep too small at 443.5 us; the other four corners give 0.0051 to 0.0929 % FS | conversion, five corners |
-| Conversion, mismatch at slow_cold | 1 % FS | not met: sample 2 stops at 65.5 us; sample 1 gives 0.1702 % FS | conversion, two seeds |
-| ota1 DC gain, 40 samples | 50 dB min | 64.7 dB | ota1_dc, slow_cold and slow_hot |
-| ota1 output common mode, 40 samples | 100 mV max | 13.5 mV | ota1_dc, slow_cold and slow_hot |
-| ota1 pair and tail saturation, 40 samples | 50 mV min | 145.9 mV | ota1_dc, slow_cold and slow_hot |
-| ota1 integrator phase margin | 45 deg min | 50.4 deg | ota1_loop, five corners |
-| ota1 CMFB phase margin | 45 deg min | 66.2 deg | ota1_loop, five corners |
-| ota2 integrator phase margin | 45 deg min | 78.4 deg | ota2_loop, five corners |
-| DAC switch on-resistance | 2 % of a unit max | 0.28 % (schematic; the extracted-core row waits for the drawn core) | switch_ron, slow_cold |
+| Conversion at typical, 256 cycles | 0.3 % FS | 0.0113 % FS, schematic | conversion, typ |
+| Conversion at every corner | 1 % FS | 0.0314 % FS at slow_hot, schematic | conversion, five corners |
+| Conversion, mismatch at slow_cold | 1 % FS | 0.1661 % FS (sample 1), schematic | conversion, two seeds |
+| ota1 DC gain, 40 samples | 50 dB min | 64.7 dB, schematic | ota1_dc, slow_cold and slow_hot |
+| ota1 output common mode, 40 samples | 100 mV max | 13.5 mV, schematic | ota1_dc, slow_cold and slow_hot |
+| ota1 pair and tail saturation, 40 samples | 50 mV min | 145.9 mV, schematic | ota1_dc, slow_cold and slow_hot |
+| ota1 integrator phase margin | 45 deg min | 50.4 deg, schematic | ota1_loop, five corners |
+| ota1 CMFB phase margin | 45 deg min | 66.2 deg, schematic | ota1_loop, five corners |
+| ota2 integrator phase margin | 45 deg min | 77.5 deg, schematic | ota2_loop, five corners |
+| DAC switch on-resistance | 2 % of a unit max | 0.28 % on the schematic; 0.2793 % on the extracted core | switch_ron, slow_cold |
 | Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
 | Model agreement | 0.2 % FS | not built yet (model) | |
 | Resolution, 10 ms conversion | 5 mK max | not built yet | |
 | Error after the one-point trim | 2.0 C max | not built yet (model) | |
-| Power at typical, logic included | 80 uW max | not met yet: 46.8 uW for the transistor circuit alone, the logic's share waits for its routed netlist | conversion, typ |
+| Power at typical, logic included | 80 uW max | not met yet: 46.6 uW for the transistor circuit alone (schematic), the logic's share waits for its routed netlist | conversion, typ |
 | Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
 
-The design's own rows hold as follows in the same run. The SC phase gap is 1.41 ns and the DAC
-break-before-make gap 0.92 ns, both least at fast_cold and both still 1.41 and 0.96 ns with
-twice the estimated wire load. The sequencer bench and the reset test of the whole logic find
-no failure and no unknown output. With RST_N low, ota1's output common mode is 5.9 mV from its
-target and its pair and tail keep 175 mV of saturation at slow_cold. The SC step error is
-0.55 %, the passive-sum weight error 0.65 %, and the comparator resolves 1 mV in 2.1 ns with no
-wrong decision. In the conversions that complete, the largest swing of V1 from VCM1 is
-277.2 mV (fast_hot, limit 300 mV) and the least margin from the latch output's last change to
-the first flip-flop's sampling edge is 481.7 ns (slow_cold, limit 100 ns). These two rows and
-the count of steps that ngspice took back after the logic had advanced are not measured at
-slow_hot, where the conversion stops.
+The design's own rows hold as follows in the same run, all on the schematics. The SC phase gap
+is 1.42 ns and the DAC break-before-make gap 0.92 ns, both least at fast_cold and still 1.41
+and 0.96 ns with twice the estimated wire load. The sequencer bench and the reset test of the
+whole logic find no failure and no unknown output. With RST_N low, ota1's output common mode is
+5.9 mV from its target and its pair and tail keep 175 mV of saturation at slow_cold. The SC
+step error is 0.49 % and the passive-sum weight error 0.62 %, both now held at every corner,
+and the comparator resolves 1 mV in 2.1 ns with no wrong decision. The largest swing of V1
+from VCM1 is 191.1 mV (slow_cold, limit 300 mV), the least margin from the latch output's last
+change to the first flip-flop's sampling edge is 487.3 ns (slow_cold, limit 100 ns), and no
+conversion took a step back after the logic had advanced.
 
-One conversion (596.5 us of circuit time) took 776 CPU seconds at typ and 786 to 867 s at the
-other corners that complete, in the run of `.ci/run` on a clean clone, against a budget of 15
-CPU minutes (900 s) and an aim of 10. That run took 894 s of wall time on 8 cores, with all
-seven conversions side by side. A run of `make check` in the working tree gave the same
-figures with the same time points, but three of its conversions took 909 to 924 CPU s.
-Conversion runs, section 1, lists every run.
+The drawn core (doc/bridge_core_layout.png) passes the kit's DRC with no error and matches its
+schematic in LVS, with 72,433 um2 and 6.5 pF of extracted wiring. At six crossed corners the
+block benches meet every row of their own configuration (Crossed corners, section 3).
+
+One conversion (596.5 us of circuit time) took 902 to 1003 CPU seconds, 948 s at typ, in the
+run of `.ci/run` on a clean clone, over the budget of 15 CPU minutes (900 s) at every corner
+and over the aim of 10. The price is the step control that follows the comparator's
+regeneration, without which runs stopped (Design failures, section 1.16). That run took
+1201 s of wall time on 8 cores, with all seven conversions side by side. Conversion runs,
+section 1, lists every run.
 
 ## 2 Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog,
-tclsh with tcllib, and `signoff`, the sign-off command of this flow. Two commands build and
-check everything:
+Magic, netgen, KLayout with its Python module, tclsh with tcllib, and `signoff`, the sign-off
+command of this flow. Two commands build and check everything:
 
 ```
 make            # one conversion at typical: trim code, DC balance, converted value, error
@@ -91,12 +95,15 @@ make check      # netlists, tests, signoff run on every configuration, then the 
 `make conversion CORNER=fast_cold` runs the conversion at another corner, and
 `make conversion-reference CORNER=typ` runs it with the reference numerical settings (reltol
 1e-4, gear), which take about three times as long. Their results are recorded in the Conversion
-runs document under doc/.
+runs document under doc/. `make layout` draws the bridge core into build/layout,
+`make layout-png` writes its picture in doc/, and `make crossed` runs the block benches at the
+crossed corners one at a time (Crossed corners, section 2).
 
 `.ci/run` installs the Debian packages the scripts use and runs `make check`.
 
 Sign-off is decided by the last line that `signoff run` prints for each configuration
-(`signoff/solidbridge.toml` for the converter, `signoff/core.toml` for the drawn bridge core).
+(`signoff/solidbridge.toml` for the converter, `signoff/core.toml` for the drawn bridge core,
+`signoff/crossed.toml` for the block benches at the crossed corners).
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list
 in `signoff/pending`, which `make check` prints at the end.
 
@@ -134,5 +141,6 @@ The project's files are arranged as in the following table.
 | benches/  | ngspice decks and the conversion bench |
 | tcl/      | loop model, logic bench and the measurements the benches use |
 | tests/    | tests of the measurements and the model, test inputs, planted faults |
-| signoff/  | sign-off configuration, locked limits and the open list |
-| doc/      | design review, design failures and the record of conversion runs |
+| layout/   | Magic script of the bridge core and its GDS post-processing |
+| signoff/  | sign-off configurations, locked limits and the open list |
+| doc/      | design review, design failures, conversion runs, crossed corners, core layout picture |
