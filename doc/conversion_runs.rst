@@ -131,6 +131,10 @@ Earlier runs on the way to this design are recorded in the following list.
   from ``.ci/run`` on a clean clone: the conversions had used more than 27 CPU minutes each
   without reaching their first DVALID when the run was stopped, and slow_cold stopped at 43.5 us
   (Design failures, section 1.21).
+- The same with the core's netlist reduced (fingers and folds merged, capacitor-only nets tied
+  through 1 Gohm), from ``.ci/run`` on a clean clone: typ, slow_hot, fast_cold and fast_hot
+  converted within 0.0221 to 0.0403 % FS in 1083 to 1126 CPU s, and slow_cold stopped at
+  439.5 us; the run was stopped there.
 
 2 Numerical settings
 ====================

@@ -249,19 +249,30 @@ resistor drawn as 189.3 um segments reads 0.69 % higher in ngspice than one resi
 same length (Rs 0.57 %, an rhigh unit 0.065 %). The conversions simulate the extracted core,
 which has them, so only the schematic figures of the core leave them out.
 
-1.21 Conversion on the extracted core over its budget
------------------------------------------------------
+1.21 Conversion on the extracted core
+-------------------------------------
 
 With the drawn core's extracted netlist in place of its schematic, the conversions of a
 ``.ci/run`` on a clean clone had each used more than 27 CPU minutes without reaching their first
 DVALID, and slow_cold stopped with a timestep too small at 43.5 us. Magic's netlist of the core
 has 212 resistor folds and 68 switch fingers where the schematic has 31 resistors and 28
-switches, and 1,633 capacitors, of which 92 % by value reach 212 nets that nothing but
-capacitors touch. Merging the fingers into one device with ng and the folds into one resistor
-of their summed length plus the head length of each fold (1.336 um for rsil, 0.113 um for rhigh,
-the same at -40 and 125 C at typical, but 1.172 and 0.090 um at worst-case resistors) brought
-the device count back to the schematic's, yet a run to 40 us at typical still took more than
-six times the 49 CPU s of the schematic core. The capacitor-only nets, not the devices, hold the
-time. The conversion therefore still runs the core from its schematic with estimated wire
-loads, and the drawn core is judged on its own (drc, lvs, pex and the switch row on the
-extracted netlist).
+switches, and 1,633 capacitors. Of the 6.5 pF, 3.8 pF lie between VSS and 212 nets next to the
+resistor arrays that nothing but capacitors reach, and the extractor ties each of them to
+ground through 1e15 ohm. In runs to 40 us at typical, the schematic core took 48 CPU s, and a
+netlist with fingers and folds merged still ran more than four times slower. The same merged
+netlist without the capacitor-only nets, or with all capacitors taken out, took 48 to 49 s, and
+with those nets tied through 1 Gohm instead of 1e15 ohm it took 37 s, so the weakly tied nodes
+held the time, not the devices. Magic's full netlist with 1 Gohm ties took 67 s.
+
+A netlist made from Magic's by a short script, with switch fingers merged into one device with
+ng, resistor folds into one resistor of their summed length plus the head length of each fold
+(1.336 um for rsil and 0.113 um for rhigh, the same at -40 and 125 C at typical; at worst-case
+resistors 1.172 and 0.090 um, so a merged Rp is 0.08 % short there), capacitors between the
+same nets merged (6,471 of Magic's 6,510 fF kept), and the capacitor-only nets tied through
+1 Gohm, passed signoff's match against the schematic. In a run of ``.ci/run`` on a clean clone
+with it, typ, slow_hot, fast_cold and fast_hot converted within 0.0221 to 0.0403 % FS in 1083
+to 1126 CPU s, about 17 % more than on the schematic core, but slow_cold stopped with a
+timestep too small at 439.5 us, 2 ns after a rising clock edge. The run was stopped there and
+the conversion still runs the core from its schematic with estimated wire loads, so the drawn
+core is judged on its own (drc, lvs, pex and the switch row on the extracted netlist). The
+script is not part of the project until the stop is understood.
