@@ -31,9 +31,11 @@ Vtb  tap_b 0 PWL(0 0 2.5u 0 2.50015u {vdd} 4.5u {vdd} 4.50015u 0)
 * ----------------------------------------------------------------------------
 Xphase vdd 0 e0_n e1_n e3_n ev_n p0 p0b p1 p1b p3 ev evb phase_gen
 
-* The ring of gated stages in phase_gen has one state under reset, but at
-* ss, -40 C and 1.32 V Newton misses it without a hint.
+* The ring of gated stages in phase_gen and the interlocked pairs of fir_dac
+* each have one state at t = 0, but at ss and -40 C Newton misses it without
+* a hint.
 .nodeset v(xphase.busy_ev)=0 v(ev)=0 v(evb)={vdd}
+.nodeset v(s1)={vdd} v(j1)=0 v(s2)=0 v(j2)={vdd} v(s3)={vdd} v(j3)=0 v(s4)=0 v(j4)={vdd}
 Xdac   vdd 0 tap_a tap_b tap_a tap_b tap_b tap_a tap_b tap_a
 +      s1 s2 s3 s4 j1 j2 j3 j4 fir_dac
 
