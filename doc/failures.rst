@@ -230,7 +230,10 @@ both rows of the step bench now hold at every corner.
 The timing bench found no operating point at ss, -40 C and 1.32 V, and at slow_cold it passed
 only through the transient fallback. phase_gen closes a ring of three gated stages through
 their busy outputs, which has one state under reset, but Newton did not find it. A nodeset on
-the stage that closes the ring (BUSY_EV and EV low, EVB high) gives the operating point at once.
+the stage that closes the ring (BUSY_EV and EV low, EVB high) gives the operating point at once
+at ss_cold_hv. At slow_cold the interlocked select and join pairs of fir_dac needed one as well
+(each pair at the state its tap input sets), and with both the bench finds its operating point
+directly at every corner.
 
 1.20 First cut of the drawn core
 --------------------------------
