@@ -275,7 +275,12 @@ same nets merged (6,471 of Magic's 6,510 fF kept), and the capacitor-only nets t
 1 Gohm, passed signoff's match against the schematic. In a run of ``.ci/run`` on a clean clone
 with it, typ, slow_hot, fast_cold and fast_hot converted within 0.0221 to 0.0403 % FS in 1083
 to 1126 CPU s, about 17 % more than on the schematic core, but slow_cold stopped with a
-timestep too small at 439.5 us, 2 ns after a rising clock edge. The run was stopped there and
-the conversion still runs the core from its schematic with estimated wire loads, so the drawn
-core is judged on its own (drc, lvs, pex and the switch row on the extracted netlist). The
-script is not part of the project until the stop is understood.
+timestep too small at 439.5 us, 2 ns after a rising clock edge. The same deck run again with
+floating-point traps stopped at the same point: Newton ran away in the NAND latch, with the
+PMOS of the NAND that drives the latch output evaluated at 3.8 MV on its drain, where the
+compiled PSP103 returns NaN as in section 1.16. The latch's probe makes the step control follow
+the latch output once it moves, but the step that failed began before the output had moved.
+The run was stopped there, and the conversion still runs the core from its schematic with
+estimated wire loads, so the drawn core is judged on its own (drc, lvs, pex and the switch row
+on the extracted netlist). The reducing script is not part of the project until the conversion
+on its netlist completes at every corner.
