@@ -93,10 +93,13 @@ cores, and each is a schematic figure.
      - 487.0
      - 34.24
 
-Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
+A second run of ``.ci/run`` on a clean clone, of the final commit, gave the same figures and
+time points, with 1004 to 1138 CPU s per conversion, so the CPU time of one conversion varies by
+about 10 % with the load of the machine. Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
 decimator's result equals the sinc2 window of the bits that it took. No run took a step back
 after the logic had advanced, and no latch output changed twice within 50 ns. Every run is
-over the budget of 15 CPU minutes, by up to 11.5 % (sample 2), and over the aim of 10. The time
+over the budget of 15 CPU minutes, by up to 11.5 % (sample 2) in the first run and 26 % in the
+second, and over the aim of 10. The time
 goes to the step control that follows the comparator's regeneration (section 2). The
 excursion of VCM1 from reset release to the first DVALID is 26.9 to 149.5 mV, most of it the
 settling of VCM1 after the supply ramp (Design failures, section 1.13). Power is the ngspice

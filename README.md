@@ -78,7 +78,9 @@ One conversion (596.5 us of circuit time) took 902 to 1003 CPU seconds, 948 s at
 run of `.ci/run` on a clean clone, over the budget of 15 CPU minutes (900 s) at every corner
 and over the aim of 10. The price is the step control that follows the comparator's
 regeneration, without which runs stopped (Design failures, section 1.16). That run took
-1201 s of wall time on 8 cores, with all seven conversions side by side. Conversion runs,
+1201 s of wall time on 8 cores, with all seven conversions side by side. A second such run, of
+the final commit, gave the same figures with 1004 to 1138 CPU s per conversion and 1334 s of
+wall time. Conversion runs,
 section 1, lists every run.
 
 ## 2 Set-up
