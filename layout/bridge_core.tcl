@@ -177,6 +177,9 @@ ring_tie rs
 # XY YX XY, and both strings run left to right: VT to X, VSS to Y. The
 # trim segments share the right end of the array.
 
+# Array x is its centre. Half widths to the ring's outer edge are
+# (count - 1) / 2 pitches plus ring_x: 6.13 um for Rs, 40.13 um for Rp and
+# 99.74 um for the rhigh array. Rings stand 3 um apart.
 set rp_x [expr {$rs_x + 6.13 + 3.0 + 40.13}]
 resistor_array rp rsil 189.3 116 $rp_x
 dummy_pair rp 0
@@ -345,6 +348,7 @@ foreach unit $slots {
 # runs under the switch row, tied to VSS at every gap between switches.
 
 set tap_y [expr {$switch_row - 3.0}]
+# from under the left end of Rp to under the right end of the rhigh array
 set tap_left [expr {$rp_x - 40.0}]
 set tap_right [expr {$rh_x + 99.0}]
 rect psubdiff $tap_left [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
