@@ -76,6 +76,16 @@ $(CORE_GDS): layout/bridge_core.tcl layout/rhigh_layers.py
 	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
+# The converter simulates the core from Magic's netlist with fingers and
+# folds merged, at the schematic's device count.
+CORE_REDUCED := $(BUILD)/layout/bridge_core_reduced.spice
+
+layout: $(CORE_REDUCED)
+
+$(CORE_REDUCED): $(CORE_GDS) layout/reduce_core.py netlists
+	signoff extract signoff/core.toml bridge_core
+	$(PYTHON_EXE) layout/reduce_core.py $(BUILD)/extracted/bridge_core.spice $@
+
 layout-png: $(CORE_GDS) layout/layout_png.py
 	@mkdir -p doc
 	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/bridge_core_layout.png

@@ -60,8 +60,9 @@ Aout \[phasen0_d phasen1_d phasen3_d evaln_d tap1_d tap2_d tap3_d tap4_d tapn1_d
 # tolerance, so the step control never sees them. Each probe copies one
 # differential output through an ideal VCVS onto 300 pF, a state whose
 # truncation error the step control does see: the step follows the
-# regeneration and nothing else. The VCVS inputs draw no current, so the
-# circuit is the same with and without them.
+# regeneration and nothing else. The latch's set pair moves before the
+# latch flips, so it has a probe of its own. The VCVS inputs draw no
+# current, so the circuit is the same with and without them.
 
 proc step_probes {} {
     return "
@@ -69,6 +70,8 @@ Eprobe_sa    probe_sa    0 xmod.xcmp.xm xmod.xcmp.xp 1
 Cprobe_sa    probe_sa    0 300p
 Eprobe_latch probe_latch 0 decision xmod.decisionb 1
 Cprobe_latch probe_latch 0 300p
+Eprobe_set   probe_set   0 xmod.xcmp.setb_m xmod.xcmp.setb_p 1
+Cprobe_set   probe_set   0 300p
 "
 }
 

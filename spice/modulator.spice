@@ -64,20 +64,11 @@ Xdecap VDD VSS cap_cmim w=81.6e-6 l=81.6e-6 m=1
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Routes from the core to ota1, from ota1 to the SC stage and of the phase
-* and DAC gate lines, 2 fF per 10 um.
-Cwx  X   VSS 60f
-Cwy  Y   VSS 60f
+* Routes from ota1 to the SC stage and of the phase gate lines, 2 fF per
+* 10 um. The drawn core brings the wiring of X, Y and the DAC gates in its
+* extracted netlist.
 Cw1p V1P VSS 40f
 Cw1m V1M VSS 40f
-Cws1 S1  VSS 30f
-Cws2 S2  VSS 30f
-Cws3 S3  VSS 30f
-Cws4 S4  VSS 30f
-Cwj1 J1  VSS 30f
-Cwj2 J2  VSS 30f
-Cwj3 J3  VSS 30f
-Cwj4 J4  VSS 30f
 Cwsp SP  VSS 10f
 Cwsm SM  VSS 10f
 Cwp0 P0  VSS 30f
