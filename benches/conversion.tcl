@@ -85,7 +85,7 @@ proc run_deck {name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    foreach pattern {{too small} {aborted} {Error} {ERROR} {error:} {failed!}} {
+    foreach pattern {{too small} {aborted} {Error} {ERROR} {error:} {failed!} {Unable to open}} {
         foreach line [regexp -all -inline -line "^.*$pattern.*\$" $output] {
             if {[regexp {^Error: time reversal .* in Icarus Shim VPI!} $line]} {
                 continue
@@ -175,6 +175,12 @@ set mu_dc [lindex [balances [list $code] $temp balance] 0]
 # ----------------------------------------------------------------------------
 # A run that ngspice stops is a failure of this corner, reported with its time.
 
+# d_cosim runs the logic from Icarus's image; ngspice only warns when the
+# image is missing and then runs the circuit with no logic at all.
+set image [file join $root build rtl logic_cosim.vvp]
+if {![file exists $image]} {
+    error "no $image: 'make rtl' builds the logic that d_cosim runs"
+}
 source [file join $root benches conversion_deck.tcl]
 set output [run_deck conversion [conversion_deck $code $options]]
 

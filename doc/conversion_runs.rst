@@ -138,14 +138,17 @@ Earlier runs on the way to this design are recorded in the following list.
   through 1 Gohm), from ``.ci/run`` on a clean clone: typ, slow_hot, fast_cold and fast_hot
   converted within 0.0221 to 0.0403 % FS in 1083 to 1126 CPU s, and slow_cold stopped at
   439.5 us; the run was stopped there.
+- The same reduced netlist with a third probe, on the NAND latch's set pair, and 20 fF of route
+  on X, Y and each DAC gate line beside it, the conversion bench alone at slow_cold: converted
+  within 0.0049 % FS in 1100 CPU s (83,537 points), V1 swing 190.1 mV.
 
 2 Numerical settings
 ====================
 
 The conversion deck sets reltol 1e-3, chgtol 1e-13, gear integration and event iteration limits
-of 100, and restores trtol 7 with ``set xtrtol=7``. It also carries two step-control probes: an
-ideal VCVS copies the StrongARM's differential output onto 300 pF, and another copies the NAND
-latch's. The kit's PSP103 has no voltage limiting, so a Newton iterate that runs away inside a
+of 100, and restores trtol 7 with ``set xtrtol=7``. It also carries three step-control probes: an
+ideal VCVS copies the StrongARM's differential output onto 300 pF, another the NAND latch's
+output, and a third the NAND latch's set pair, which moves before the output does. The kit's PSP103 has no voltage limiting, so a Newton iterate that runs away inside a
 regenerating latch reaches voltages where the model returns NaN, and ngspice retries from that
 iterate until the step is too small (Design failures, section 1.16). The probes' charges make
 the truncation-error control follow each regeneration, and their inputs draw no current, so

@@ -280,7 +280,26 @@ floating-point traps stopped at the same point: Newton ran away in the NAND latc
 PMOS of the NAND that drives the latch output evaluated at 3.8 MV on its drain, where the
 compiled PSP103 returns NaN as in section 1.16. The latch's probe makes the step control follow
 the latch output once it moves, but the step that failed began before the output had moved.
-The run was stopped there, and the conversion still runs the core from its schematic with
-estimated wire loads, so the drawn core is judged on its own (drc, lvs, pex and the switch row
-on the extracted netlist). The reducing script is not part of the project until the conversion
-on its netlist completes at every corner.
+The latch's set pair (SETB_M and SETB_P, the NAND latch's inputs) moves before its output does,
+so it got a probe of its own, the third in the deck. With it, the conversion bench run alone at
+slow_cold on the reduced netlist, with the wire loads of section 1.22, converted within
+0.0049 % FS in 1100 CPU s. The reducing script, layout/reduce_core.py, is now part of the
+project, with its own tests, and the conversion and the switch row simulate the drawn core from
+its netlist. The 0.08 % by which a merged Rp runs short at worst-case and best-case resistors
+stays: keeping the folds apart is exact, but a 40 us run at slow_cold took 66 CPU s that way
+against 51 s merged.
+
+The first try of that run was made in a tree where the logic's Icarus image had not been built.
+ngspice only warned that it could not open the image, ran on with no logic, and stopped at
+8.0 us. The conversion bench now fails before it starts when the image is missing, and fails
+on ngspice's 'Unable to open' line.
+
+1.22 Wire loads of the core's routes
+------------------------------------
+
+With the core drawn, the first cut took all of the estimated loads on X, Y and the DAC gate
+lines out of the modulator's netlist, as if the core's extracted wiring were the whole route.
+The extracted core holds 83 fF on X and 84 fF on Y, more than the 60 fF estimated for the whole
+route, but only 2 to 6 fF on a gate line against the 30 fF estimated, and none of the route from
+the core's edge to ota1 or to fir_dac. Those routes keep an estimate of their own beside the
+extracted netlist: 20 fF each, for 100 um at 2 fF per 10 um.

@@ -64,9 +64,19 @@ Xdecap VDD VSS cap_cmim w=81.6e-6 l=81.6e-6 m=1
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Routes from ota1 to the SC stage and of the phase gate lines, 2 fF per
-* 10 um. The drawn core brings the wiring of X, Y and the DAC gates in its
-* extracted netlist.
+* Routes between blocks, 2 fF per 10 um: ota1 to the SC stage, the phase
+* gate lines, and 100 um from the core's edge to ota1 (X, Y) and to fir_dac
+* (the DAC gates). The wiring inside the core is in its extracted netlist.
+Cwx  X   VSS 20f
+Cwy  Y   VSS 20f
+Cws1 S1  VSS 20f
+Cws2 S2  VSS 20f
+Cws3 S3  VSS 20f
+Cws4 S4  VSS 20f
+Cwj1 J1  VSS 20f
+Cwj2 J2  VSS 20f
+Cwj3 J3  VSS 20f
+Cwj4 J4  VSS 20f
 Cw1p V1P VSS 40f
 Cw1m V1M VSS 40f
 Cwsp SP  VSS 10f
