@@ -7,14 +7,16 @@ Conversion runs
 
 The conversion bench (``benches/conversion.tcl``) finds the trim code at 27 C, takes the DC
 balance of the bridge at the corner temperature, and runs the whole circuit from a supply ramp
-with RST_N low to the first DVALID, 596.5 us. Every analog block is at transistor level on its
-schematic with estimated wire loads, and the sequencer and decimator run under d_cosim. CPU
-seconds are the user and system time of the ngspice process, and time points are those that
-ngspice reports for the transient. Each run is listed with the run that made it.
+with RST_N low to the first DVALID, 596.5 us. Every analog block is at transistor level, the
+bridge core from its extracted netlist (fingers and folds merged by layout/reduce_core.py,
+Design failures, section 1.21) and the others from their schematics with estimated wire loads,
+and the sequencer and decimator run under d_cosim. CPU seconds are the user and system time of
+the ngspice process, and time points are those that ngspice reports for the transient. Each run
+is listed with the run that made it.
 
 The runs of the final design are listed in the following table. They come from ``.ci/run`` on
-a clean clone, with all seven conversions running side by side with the other benches on 8
-cores, and each is a schematic figure.
+a clean clone of the commit that put the extracted core into the conversion, with all seven
+conversions running side by side with the other benches on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -31,81 +33,80 @@ cores, and each is a schematic figure.
      - Power, uW
    * - typ
      - 4
-     - 948
-     - 79,801
+     - 1180
+     - 85,595
      - 596.511 us
-     - 0.0113
-     - 88.1
+     - 0.0282
+     - 89.7
      - 488.0
-     - 46.56
+     - 46.50
    * - slow_cold
      - 6
-     - 939
-     - 78,493
+     - 1135
+     - 83,537
      - 596.511 us
-     - 0.0091
-     - 191.1
-     - 487.3
-     - 34.05
+     - 0.0049
+     - 190.1
+     - 486.7
+     - 34.01
    * - slow_hot
      - 6
-     - 902
-     - 78,691
+     - 1110
+     - 84,293
      - 596.511 us
-     - 0.0314
-     - 129.5
-     - 487.3
-     - 34.50
+     - 0.0319
+     - 130.0
+     - 487.2
+     - 34.45
    * - fast_cold
      - 1
-     - 940
-     - 80,774
+     - 1168
+     - 87,322
      - 596.511 us
-     - 0.0147
-     - 186.2
-     - 488.4
-     - 64.53
+     - 0.0260
+     - 181.3
+     - 488.5
+     - 64.44
    * - fast_hot
      - 1
-     - 957
-     - 79,157
-     - 596.509 us
-     - 0.0300
-     - 132.5
-     - 488.2
-     - 63.38
+     - 1139
+     - 84,915
+     - 596.511 us
+     - 0.0403
+     - 158.1
+     - 488.3
+     - 63.28
    * - slow_cold, sample 1
-     - 7
-     - 998
-     - 84,340
+     - 6
+     - 1202
+     - 90,193
      - 596.511 us
-     - 0.1661
-     - 195.8
-     - 486.4
-     - 35.13
+     - 0.0449
+     - 198.0
+     - 487.2
+     - 35.17
    * - slow_cold, sample 2
-     - 7
-     - 1003
-     - 84,672
+     - 6
+     - 1205
+     - 91,355
      - 596.511 us
-     - 0.0138
-     - 199.0
-     - 487.0
-     - 34.24
+     - 0.0843
+     - 201.3
+     - 486.5
+     - 34.28
 
-A second run of ``.ci/run`` on a clean clone, of the final commit, gave the same figures and
-time points, with 1004 to 1138 CPU s per conversion, so the CPU time of one conversion varies by
-about 10 % with the load of the machine. Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
+Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
 decimator's result equals the sinc2 window of the bits that it took. No run took a step back
-after the logic had advanced, and no latch output changed twice within 50 ns. Every run is
-over the budget of 15 CPU minutes, by up to 11.5 % (sample 2) in the first run and 26 % in the
-second, and over the aim of 10. The time
-goes to the step control that follows the comparator's regeneration (section 2). The
-excursion of VCM1 from reset release to the first DVALID is 26.9 to 149.5 mV, most of it the
-settling of VCM1 after the supply ramp (Design failures, section 1.13). Power is the ngspice
-supply power of the transistor circuit over the judged window, without the logic. ota2 runs
-twice its former tail current since these runs (Design failures, section 1.18), which adds
-about 1.4 uW at typ.
+after the logic had advanced. Every run is over the budget of 15 CPU minutes, by up to 34 %
+(sample 2), and over the aim of 10. The time goes to the step control that follows the
+comparator's regeneration (section 2), and the drawn core's netlist adds about 17 % to the
+runs on its schematic. The excursion of VCM1 from reset release to the first DVALID is 27.7 to
+148.6 mV, most of it the settling of VCM1 after the supply ramp (Design failures, section 1.13).
+Power is the ngspice supply power of the transistor circuit over the judged window, without the
+logic. The bridge balance moved from the schematic core's (mu_dc 0.5290 at typ against 0.5246, and
+0.1757 at slow_cold against 0.1692) because each fold of a drawn resistor adds its end
+resistance, which the schematic leaves out (Design failures, section 1.20). The trim codes of
+the five corners are unchanged, and both mismatch samples now take code 6 instead of 7.
 
 Earlier runs on the way to this design are recorded in the following list.
 
@@ -130,6 +131,12 @@ Earlier runs on the way to this design are recorded in the following list.
 - Probes and chgtol 5e-13, the same circuit: fast_cold, fast_hot and slow_hot converted in 734
   to 746 CPU s, but typ stopped at 561.5 us, slow_cold at 501.5 us and sample 2 at 123.5 us,
   so the looser tolerance leaves other latches of the circuit unresolved.
+- Probes and chgtol 1e-13 with ota2's tail doubled, on the schematic core with 60 fF on X and Y
+  and 30 fF on each DAC gate line, from ``.ci/run`` on a clean clone: all seven conversions
+  converted, typ 0.0113, slow_cold 0.0091, slow_hot 0.0314, fast_cold 0.0147, fast_hot 0.0300,
+  sample 1 0.1661 and sample 2 0.0138 % FS, in 902 to 1003 CPU s (1004 to 1160 s in a second
+  such run), with V1 swings up to 199.0 mV, latch margins of at least 486.4 ns and 46.56 uW at
+  typ. No latch output changed twice within 50 ns.
 - Probes and chgtol 1e-13 with the drawn core's extracted netlist in place of its schematic,
   from ``.ci/run`` on a clean clone: the conversions had used more than 27 CPU minutes each
   without reaching their first DVALID when the run was stopped, and slow_cold stopped at 43.5 us

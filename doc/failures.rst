@@ -283,11 +283,12 @@ the latch output once it moves, but the step that failed began before the output
 The latch's set pair (SETB_M and SETB_P, the NAND latch's inputs) moves before its output does,
 so it got a probe of its own, the third in the deck. With it, the conversion bench run alone at
 slow_cold on the reduced netlist, with the wire loads of section 1.22, converted within
-0.0049 % FS in 1100 CPU s. The reducing script, layout/reduce_core.py, is now part of the
-project, with its own tests, and the conversion and the switch row simulate the drawn core from
-its netlist. The 0.08 % by which a merged Rp runs short at worst-case and best-case resistors
-stays: keeping the folds apart is exact, but a 40 us run at slow_cold took 66 CPU s that way
-against 51 s merged.
+0.0049 % FS in 1100 CPU s, and in the next ``.ci/run`` on a clean clone all seven conversions
+converted, within 0.0049 to 0.0843 % FS in 1110 to 1205 CPU s (Conversion runs, section 1).
+The reducing script, layout/reduce_core.py, is now part of the project, with its own tests, and
+the conversion and the switch row simulate the drawn core from its netlist. The 0.08 % by
+which a merged Rp runs short at worst-case and best-case resistors stays: keeping the folds
+apart is exact, but a 40 us run at slow_cold took 66 CPU s that way against 51 s merged.
 
 The first try of that run was made in a tree where the logic's Icarus image had not been built.
 ngspice only warned that it could not open the image, ran on with no logic, and stopped at
@@ -302,4 +303,6 @@ lines out of the modulator's netlist, as if the core's extracted wiring were the
 The extracted core holds 83 fF on X and 84 fF on Y, more than the 60 fF estimated for the whole
 route, but only 2 to 6 fF on a gate line against the 30 fF estimated, and none of the route from
 the core's edge to ota1 or to fir_dac. Those routes keep an estimate of their own beside the
-extracted netlist: 20 fF each, for 100 um at 2 fF per 10 um.
+extracted netlist: 20 fF each, for 100 um at 2 fF per 10 um. The timing bench keeps 30 fF on
+each gate line, more than the 26 fF that route and core now give together, and twice that in its
+second run.

@@ -36,52 +36,54 @@ The state of each row of the specification is given in the following table. Ever
 the worst over its corners and mismatch samples in the `signoff run` of `.ci/run` on a clean
 clone, and says where it comes from. The converter is simulated on its leaf schematics
 (transistors with junction areas and estimated wire loads) and the hand-written levels above
-them. The bridge core is drawn, and its own configuration judges its extracted netlist. The
-conversion on the extracted core is still open (Design failures, section 1.21). Rows that are
-not met stand in `signoff/pending`.
+them, except the bridge core, which is drawn: the conversion and the switch row simulate its
+extracted netlist, with the fingers of each switch and the folds of each resistor merged
+(Design failures, section 1.21), and 'extracted core' marks those figures. Rows that are not
+met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corners |
 |-----|-------|--------|----------------|
-| Conversion at typical, 256 cycles | 0.3 % FS | 0.0113 % FS, schematic | conversion, typ |
-| Conversion at every corner | 1 % FS | 0.0314 % FS at slow_hot, schematic | conversion, five corners |
-| Conversion, mismatch at slow_cold | 1 % FS | 0.1661 % FS (sample 1), schematic | conversion, two seeds |
+| Conversion at typical, 256 cycles | 0.3 % FS | 0.0282 % FS, extracted core | conversion, typ |
+| Conversion at every corner | 1 % FS | 0.0403 % FS at fast_hot, extracted core | conversion, five corners |
+| Conversion, mismatch at slow_cold | 1 % FS | 0.0843 % FS (sample 2), extracted core | conversion, two seeds |
 | ota1 DC gain, 40 samples | 50 dB min | 64.7 dB, schematic | ota1_dc, slow_cold and slow_hot |
 | ota1 output common mode, 40 samples | 100 mV max | 13.5 mV, schematic | ota1_dc, slow_cold and slow_hot |
 | ota1 pair and tail saturation, 40 samples | 50 mV min | 145.9 mV, schematic | ota1_dc, slow_cold and slow_hot |
 | ota1 integrator phase margin | 45 deg min | 50.4 deg, schematic | ota1_loop, five corners |
 | ota1 CMFB phase margin | 45 deg min | 66.2 deg, schematic | ota1_loop, five corners |
 | ota2 integrator phase margin | 45 deg min | 77.5 deg, schematic | ota2_loop, five corners |
-| DAC switch on-resistance | 2 % of a unit max | 0.28 % on the schematic; 0.2793 % on the extracted core | switch_ron, slow_cold |
+| DAC switch on-resistance | 2 % of a unit max | 0.2792 %, extracted core (0.2793 % in the core's own configuration) | switch_ron, slow_cold |
 | Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
 | Model agreement | 0.2 % FS | not built yet (model) | |
 | Resolution, 10 ms conversion | 5 mK max | not built yet | |
 | Error after the one-point trim | 2.0 C max | not built yet (model) | |
-| Power at typical, logic included | 80 uW max | not met yet: 46.6 uW for the transistor circuit alone (schematic), the logic's share waits for its routed netlist | conversion, typ |
+| Power at typical, logic included | 80 uW max | not met yet: 46.5 uW for the transistor circuit alone (extracted core), the logic's share waits for its routed netlist | conversion, typ |
 | Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
 
-The design's own rows hold as follows in the same run, all on the schematics. The SC phase gap
+The design's own rows hold as follows in the same run, on the schematics, and for the three
+rows of the conversion with the core extracted. The SC phase gap
 is 1.42 ns and the DAC break-before-make gap 0.92 ns, both least at fast_cold and still 1.41
 and 0.96 ns with twice the estimated wire load. The sequencer bench and the reset test of the
 whole logic find no failure and no unknown output. With RST_N low, ota1's output common mode is
 5.9 mV from its target and its pair and tail keep 175 mV of saturation at slow_cold. The SC
 step error is 0.49 % and the passive-sum weight error 0.62 %, both now held at every corner,
 and the comparator resolves 1 mV in 2.1 ns with no wrong decision. The largest swing of V1
-from VCM1 is 191.1 mV (slow_cold, limit 300 mV), the least margin from the latch output's last
-change to the first flip-flop's sampling edge is 487.3 ns (slow_cold, limit 100 ns), and no
-conversion took a step back after the logic had advanced.
+from VCM1 is 190.1 mV (slow_cold, limit 300 mV; 201.3 mV in mismatch sample 2, which the row
+does not hold), the least margin from the latch output's last change to the first flip-flop's
+sampling edge is 486.7 ns (slow_cold, limit 100 ns), and no conversion took a step back after
+the logic had advanced.
 
 The drawn core (doc/bridge_core_layout.png) passes the kit's DRC with no error and matches its
 schematic in LVS, with 72,433 um2 and 6.5 pF of extracted wiring. At six crossed corners the
 block benches meet every row of their own configuration (Crossed corners, section 3).
 
-One conversion (596.5 us of circuit time) took 902 to 1003 CPU seconds, 948 s at typ, in the
-run of `.ci/run` on a clean clone, over the budget of 15 CPU minutes (900 s) at every corner
-and over the aim of 10. The price is the step control that follows the comparator's
-regeneration, without which runs stopped (Design failures, section 1.16). That run took
-1201 s of wall time on 8 cores, with all seven conversions side by side. A second such run, of
-the final commit, gave the same figures with 1004 to 1138 CPU s per conversion and 1334 s of
-wall time. Conversion runs,
-section 1, lists every run.
+One conversion (596.5 us of circuit time) on the extracted core took 1110 to 1205 CPU seconds,
+1180 s at typ, in the run of `.ci/run` on a clean clone, over the budget of 15 CPU minutes
+(900 s) at every corner and over the aim of 10. The price is the step control that follows the
+comparator's regeneration, without which runs stopped (Design failures, section 1.16), and
+about 17 % more for the drawn core's netlist than for its schematic (902 to 1160 CPU s in the
+earlier runs on the schematic core). That run took 1346 s of wall time on 8 cores, with all
+seven conversions side by side. Conversion runs, section 1, lists every run.
 
 ## 2 Set-up
 
@@ -97,7 +99,8 @@ make check      # netlists, tests, signoff run on every configuration, then the 
 `make conversion CORNER=fast_cold` runs the conversion at another corner, and
 `make conversion-reference CORNER=typ` runs it with the reference numerical settings (reltol
 1e-4, gear), which take about three times as long. Their results are recorded in the Conversion
-runs document under doc/. `make layout` draws the bridge core into build/layout,
+runs document under doc/. `make layout` draws the bridge core into build/layout and writes the
+netlist that the converter simulates (layout/reduce_core.py on Magic's extraction),
 `make layout-png` writes its picture in doc/, and `make crossed` runs the block benches at the
 crossed corners one at a time (Crossed corners, section 2).
 
@@ -143,6 +146,6 @@ The project's files are arranged as in the following table.
 | benches/  | ngspice decks and the conversion bench |
 | tcl/      | loop model, logic bench and the measurements the benches use |
 | tests/    | tests of the measurements and the model, test inputs, planted faults |
-| layout/   | Magic script of the bridge core and its GDS post-processing |
+| layout/   | Magic script of the bridge core, its GDS post-processing and the reducer of its extracted netlist |
 | signoff/  | sign-off configurations, locked limits and the open list |
 | doc/      | design review, design failures, conversion runs, crossed corners, core layout picture |
