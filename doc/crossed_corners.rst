@@ -5,7 +5,8 @@ Crossed corners
 The converter is signed off at five locked corners, which pair slow transistors with 1.08 V
 and worst-case passives, and fast transistors with 1.32 V and best-case passives. The
 specification's ranges of supply, temperature and process also allow the crossings recorded
-here. Each block's shortest bench was run once at each of them on the schematics. The rows that
+here. Each block's shortest bench was run once at each of them, on the schematics and, for the
+switch row, on the drawn core's extracted netlist. The rows that
 judge these runs are the project's own, not the specification's.
 
 1 Corners
@@ -84,7 +85,8 @@ with a command of this form, and tees each output into ``build/crossed/BENCH.COR
        --out build/crossed/BENCH.CORNER
 
 The set takes about 8 minutes on one core. The conversion bench was not run at these corners.
-Every figure below is a schematic figure.
+Every figure below is a schematic figure, except the switch row's, which simulates the drawn
+core's extracted netlist as the converter's configuration does.
 
 3 Results
 =========

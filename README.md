@@ -82,8 +82,9 @@ One conversion (596.5 us of circuit time) on the extracted core took 1110 to 120
 (900 s) at every corner and over the aim of 10. The price is the step control that follows the
 comparator's regeneration, without which runs stopped (Design failures, section 1.16), and
 about 17 % more for the drawn core's netlist than for its schematic (902 to 1160 CPU s in the
-earlier runs on the schematic core). That run took 1346 s of wall time on 8 cores, with all
-seven conversions side by side. Conversion runs, section 1, lists every run.
+earlier runs on the schematic core). The miss stands in `signoff/pending` as
+`conversion_cpu`. That run took 1346 s of wall time on 8 cores, with all seven conversions side
+by side. Conversion runs, section 1, lists every run.
 
 ## 2 Set-up
 
