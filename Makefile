@@ -21,12 +21,12 @@ CORNER       ?= typ
 
 all: conversion
 
-conversion: netlists rtl
+conversion: netlists rtl layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # The same conversion with the reference numerical settings (reltol 1e-4,
 # gear), which take about four times as long; Conversion runs, section 2.
-conversion-reference: netlists rtl
+conversion-reference: netlists rtl layout
 	@mkdir -p $(BUILD)/reference
 	sed -e 's/^minutes = 30$$/minutes = 150/' \
 	    -e 's#^command = "tclsh benches/conversion.tcl"$$#command = "tclsh benches/conversion.tcl --reference"#' \
@@ -102,7 +102,7 @@ CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_ho
 
 .PHONY: crossed
 
-crossed: netlists
+crossed: netlists layout
 	@mkdir -p $(BUILD)/crossed
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
