@@ -95,10 +95,12 @@ conversions running side by side with the other benches on 8 cores.
      - 486.5
      - 34.28
 
-Every run reaches its first DVALID at the cycle that the sequencer defines, and for each the
-decimator's result equals the sinc2 window of the bits that it took. No run took a step back
-after the logic had advanced. Every run is over the budget of 15 CPU minutes, by up to 34 %
-(sample 2), and over the aim of 10. The time goes to the step control that follows the
+A second run of ``.ci/run`` on a clean clone, of the commit that followed, gave the same
+figures with 1110 to 1231 CPU s per conversion, so the CPU time varies by a few per cent with the
+load of the machine. Every run reaches its first DVALID at the cycle that the sequencer defines,
+and for each the decimator's result equals the sinc2 window of the bits that it took. No run
+took a step back after the logic had advanced. Every run is over the budget of 15 CPU minutes,
+by up to 37 % (sample 1 in the second run), and over the aim of 10. The time goes to the step control that follows the
 comparator's regeneration (section 2), and the drawn core's netlist adds about 17 % to the
 runs on its schematic. The excursion of VCM1 from reset release to the first DVALID is 27.7 to
 148.6 mV, most of it the settling of VCM1 after the supply ramp (Design failures, section 1.13).

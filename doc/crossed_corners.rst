@@ -93,7 +93,9 @@ core's extracted netlist as the converter's configuration does.
 
 The figures that rows judge are listed in the following table against their bars. They come
 from the run of ``make crossed`` on the final design, each from ``build/crossed/BENCH.CORNER``,
-and every one meets its bar.
+except the switch row's, which comes from the crossed configuration's ``signoff run`` in
+``.ci/run`` on a clean clone after the core's extracted netlist took the schematic's place (on
+the schematic it read 0.0653 to 0.3886 %). Every one meets its bar.
 
 .. list-table::
    :header-rows: 1
@@ -243,14 +245,14 @@ and every one meets its bar.
      - 0
      - 0
      - 0
-   * - ``switch_ron.ron_pct``
+   * - ``switch_ron.ron_pct``, extracted core
      - at most 2.0 %
-     - 0.0993
-     - 0.1803
-     - 0.3886
-     - 0.257
-     - 0.0653
-     - 0.0807
+     - 0.0990
+     - 0.1799
+     - 0.3868
+     - 0.2561
+     - 0.0652
+     - 0.0805
 
 The bench figures that no row judges are listed in the following table, from the same runs.
 

@@ -84,7 +84,9 @@ comparator's regeneration, without which runs stopped (Design failures, section 
 about 17 % more for the drawn core's netlist than for its schematic (902 to 1160 CPU s in the
 earlier runs on the schematic core). The miss stands in `signoff/pending` as
 `conversion_cpu`. That run took 1346 s of wall time on 8 cores, with all seven conversions side
-by side. Conversion runs, section 1, lists every run.
+by side. A second such run, of the commit that followed (the crossed corners' switch row on the
+extracted core and the open list), gave the same figures with 1110 to 1231 CPU s per conversion
+and 1369 s of wall time. Conversion runs, section 1, lists every run.
 
 ## 2 Set-up
 
