@@ -25,7 +25,7 @@ conversion: netlists rtl layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # The same conversion with the reference numerical settings (reltol 1e-4,
-# gear), which take about four times as long; Conversion runs, section 2.
+# gear), which take about three times as long; Conversion runs, section 2.
 conversion-reference: netlists rtl layout
 	@mkdir -p $(BUILD)/reference
 	sed -e 's/^minutes = 30$$/minutes = 150/' \
@@ -77,7 +77,8 @@ $(CORE_GDS): layout/bridge_core.tcl layout/rhigh_layers.py
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 # The converter simulates the core from Magic's netlist with fingers and
-# folds merged, at the schematic's device count.
+# folds merged: 28 switches and 27 resistors, against 68 fingers and 212
+# folds.
 CORE_REDUCED := $(BUILD)/layout/bridge_core_reduced.spice
 
 layout: $(CORE_REDUCED)

@@ -196,7 +196,7 @@ The converted values differ by 1 LSB, 0.006 % FS, against the 0.05 % FS allowed 
 settings, and the swing of V1 and the supply power agree within 0.3 mV and 0.01 uW. Neither run
 took a step back after the logic had advanced, so d_cosim printed no time reversal. Both runs
 were made in the working tree side by side with other simulations, which is why the chosen
-run's CPU time is above that of the clean-clone run. Before the probes, the chosen settings
+run's CPU time is above the 948 s of the clean-clone run on the schematic core. Before the probes, the chosen settings
 (chgtol 5e-14) gave DOUT 8600 against 8595 and a V1 swing of 104.6 mV against 88.2 mV, so part
 of the swing and of the error was numerical.
 

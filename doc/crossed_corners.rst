@@ -92,10 +92,11 @@ core's extracted netlist as the converter's configuration does.
 =========
 
 The figures that rows judge are listed in the following table against their bars. They come
-from the run of ``make crossed`` on the final design, each from ``build/crossed/BENCH.CORNER``,
-except the switch row's, which comes from the crossed configuration's ``signoff run`` in
-``.ci/run`` on a clean clone after the core's extracted netlist took the schematic's place (on
-the schematic it read 0.0653 to 0.3886 %). Every one meets its bar.
+from the crossed configuration's ``signoff run`` in ``.ci/run`` on a clean clone of the final
+design, each from ``build/signoff/crossed/spec/BENCH/CORNER``. The earlier run of ``make
+crossed``, before the timing bench's nodesets for fir_dac and with the core on its schematic,
+gave the same figures except a phase gap of 2.750 ns at ss_cold_bcs and switch figures of 0.0653
+to 0.3886 %. Every one meets its bar.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +210,7 @@ the schematic it read 0.0653 to 0.3886 %). Every one meets its bar.
      - at least 0.5 ns
      - 1.75
      - 2.792
-     - 2.75
+     - 2.751
      - 3.953
      - 1.419
      - 2.141
