@@ -13,7 +13,7 @@ NETLISTS     := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 TESTS        := $(wildcard tests/test_*.tcl)
 CORNER       ?= typ
 
-.PHONY: all conversion conversion-reference netlists rtl test check pending clean
+.PHONY: all conversion conversion-reference netlists rtl model characteristic test check pending clean
 
 # ----------------------------------------------------------------------------
 # One conversion at typical
@@ -21,12 +21,12 @@ CORNER       ?= typ
 
 all: conversion
 
-conversion: netlists rtl layout
+conversion: netlists rtl model layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # The same conversion with the reference numerical settings (reltol 1e-4,
 # gear), which take about three times as long; Conversion runs, section 2.
-conversion-reference: netlists rtl layout
+conversion-reference: netlists rtl model layout
 	@mkdir -p $(BUILD)/reference
 	sed -e 's/^minutes = 30$$/minutes = 150/' \
 	    -e 's#^command = "tclsh benches/conversion.tcl"$$#command = "tclsh benches/conversion.tcl --reference"#' \
@@ -55,6 +55,28 @@ rtl: $(BUILD)/rtl/logic_cosim.vvp
 $(BUILD)/rtl/logic_cosim.vvp: rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s logic_cosim -o $@ rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
+
+# ----------------------------------------------------------------------------
+# Real-number model, clocked by the product's logic
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES := model/model_bench.sv model/modulator_model.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
+
+model: $(BUILD)/model/model.vvp
+
+$(BUILD)/model/model.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -s model_bench -o $@ $(MODEL_SOURCES)
+
+# The model bench at typical writes its temperatures and ln x before it
+# compares them with the committed characteristic, so its points serve
+# here whether or not that comparison holds.
+CHARACTERISTIC_RUN := $(BUILD)/characteristic
+
+characteristic: netlists model layout
+	rm -rf $(CHARACTERISTIC_RUN)
+	-signoff sim $(CONFIG) model --corner typ --samples 0 --out $(CHARACTERISTIC_RUN)
+	tclsh tcl/characteristic.tcl $(CHARACTERISTIC_RUN)/spec/model/typ/points.txt model/characteristic.txt
 
 # ----------------------------------------------------------------------------
 # Bridge core layout
@@ -115,10 +137,10 @@ crossed: netlists layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlists rtl
+test: netlists rtl model
 	@failed=0; for t in $(TESTS); do tclsh $$t || failed=1; done; exit $$failed
 
-check: netlists rtl layout test
+check: netlists rtl model layout test
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -4,6 +4,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl blocks.tcl]
+source [file join $root tcl model.tcl]
+source [file join $root tcl startup.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -26,17 +29,9 @@ set reset_release 20.1e-6
 set first_edge    20.5e-6
 set first_valid   [expr {$first_edge + 4 * $clock_period * ($settle_cycles + 2 * $length)}]
 
-# Numerical settings of the transient. The chosen set loosens the charge
-# tolerance of the step control, which the kit's fF logic nodes otherwise
-# hold to a few ps at every edge; the step-control probes of the deck keep
-# the comparator's regeneration resolved whatever this tolerance is. It
-# allows the event-driven logic 100 iterations with the analog solution.
-# --reference runs the set that the chosen one is compared with
-# (Conversion runs, section 2).
-set option_sets {
-    chosen    "reltol=1e-3 chgtol=1e-13 method=gear maxevtiter=100 maxopalter=100"
-    reference "reltol=1e-4 method=gear"
-}
+# Numerical settings of the transient (conversion_deck.tcl); --reference
+# runs the set that the chosen one is compared with.
+source [file join $root benches conversion_deck.tcl]
 set options [dict get $option_sets chosen]
 if {[llength $argv] == 1 && [lindex $argv 0] eq "--reference"} {
     set options [dict get $option_sets reference]
@@ -80,8 +75,7 @@ proc run_deck {name text} {
     set handle [open $deck w]
     puts $handle $text
     close $handle
-    set script {ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$3"; exit $status}
-    set failed [catch {exec bash -c $script ngspice $deck $log $times} message]
+    set failure [run_transient $deck $log $times]
     set handle [open $log r]
     set output [read $handle]
     close $handle
@@ -93,8 +87,8 @@ proc run_deck {name text} {
             error "ngspice stopped or failed in $name.sp at $::corner: $line"
         }
     }
-    if {$failed} {
-        error "ngspice failed on $name.sp at $::corner (see $log): $message"
+    if {$failure ne ""} {
+        error "ngspice failed on $name.sp at $::corner (see $log): $failure"
     }
     set ::time_reversals [regexp -all -line {^Error: time reversal .* in Icarus Shim VPI!} $output]
     set handle [open $times r]
@@ -171,6 +165,23 @@ set code [measure::pick_trim $trim_balances $target_mu]
 set mu_dc [lindex [balances [list $code] $temp balance] 0]
 
 # ----------------------------------------------------------------------------
+# Model at this corner
+# ----------------------------------------------------------------------------
+# The bench makes its own block figures at its corner and temperature, and
+# the model converts from the same reset with the same LEN and settle count.
+
+set nominal [list [dict create name nominal rsh_rhigh ""]]
+lassign [blocks::simulate [file join $dir blocks] $header $netlist $vdd $ibias [list $temp] $nominal] \
+    blocks block_cpu
+set block_figures [dict get $blocks nominal]
+if {[dict get $block_figures code] != $code} {
+    error "the block simulation picked trim code [dict get $block_figures code], the trim search $code"
+}
+set model_parameters [model::parameters [lindex [dict get $block_figures points] 0] $vdd]
+set model_dout [lindex [model::run [file join $dir model] $model_parameters $length 1] 0]
+set characteristic [dict get [model::characteristic] coefficients]
+
+# ----------------------------------------------------------------------------
 # Conversion
 # ----------------------------------------------------------------------------
 # A run that ngspice stops is a failure of this corner, reported with its time.
@@ -181,7 +192,6 @@ set image [file join $root build rtl logic_cosim.vvp]
 if {![file exists $image]} {
     error "no $image: 'make rtl' builds the logic that d_cosim runs"
 }
-source [file join $root benches conversion_deck.tcl]
 set output [run_deck conversion [conversion_deck $code $options]]
 
 lassign [measure::first_valid_word [file join $dir decimator_events.txt] 24] dvalid dout
@@ -210,6 +220,10 @@ set power [measure::average_power_uw $rows $vdd $window_start $dvalid]
 set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
     [result $output v1m_high] [result $output v1m_low] [result $output vcm1]]
 set vcm1_excursion [expr {[result $output vcm1_high] - [result $output vcm1_low]}]
+set bridge_rows [measure::read_events [file join $dir bridge_events.txt] [dict size $driven_inputs]]
+set reset_errors [startup::reset_errors $bridge_rows $reset_release [lmap output [dict keys $driven_inputs] {
+    dict get $reset_levels $output
+}]]
 set latch [measure::latch_margin [measure::read_events [file join $dir latch_events.txt] 3] \
     $reset_release]
 if {![regexp -line {^Transient timepoints = (\d+)} $output -> points]} {
@@ -224,12 +238,16 @@ puts [format "trim_code = %d" $code]
 puts [format "mu_dc = %.5f" $mu_dc]
 puts [format "mu_conversion = %.5f" $density]
 puts [format "error_pct_fs = %.4f" [measure::error_pct_fs $density $mu_dc]]
+puts [format "mu_model = %.5f" [measure::density $model_dout $length]]
+puts [format "model_gap_pct_fs = %.4f" [measure::error_pct_fs $density [measure::density $model_dout $length]]]
+puts [format "temperature_c = %.2f" [model::temperature $characteristic $density]]
 puts [format "first_valid_us = %.3f" [expr {1e6 * $dvalid}]]
 puts [format "power_analog_uw = %.2f" $power]
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]
 puts [format "vcm1_excursion_mv = %.1f" [expr {1000.0 * $vcm1_excursion}]]
 puts [format "latch_margin_ns = %.1f" [expr {1e9 * $latch}]]
 puts [format "time_reversals = %d" $time_reversals]
+puts [format "logic_reset_errors = %d" $reset_errors]
 puts [format "transient_cpu_s = %.0f" $cpu_seconds]
 puts [format "transient_points = %d" $points]
 } message]} {

@@ -227,3 +227,182 @@ The first cut had its flip-flops and phase decode at transistor level. Its runs 
 ``make check`` stopped with a timestep too small at 22.5 to 27 us at slow_cold, slow_hot and
 fast_cold, and at 117 us at typ, and a run at fast_hot had not reached its first DVALID after
 82 CPU minutes. Design failures, section 1.10, gives the cause.
+
+4 Start-up between the corners
+==============================
+
+The start-up bench (``benches/startup.tcl``) runs the conversion's deck, with the same circuit,
+logic, numerical settings and step-control probes and trim code 4 of the typical process, from
+the supply ramp through reset release at 20.1 us to the 20th bit that the decimator takes, at
+60.5 us. Every input follows the supply during the ramp. Reset release stays where the
+conversion has it, because VCM1 is still settling then (0.50 V of its 0.58 V at 1.16 V and
+60 C), and an earlier release would raise the swing that the bench judges. The bench prints the
+largest swing of V1 from VCM1 after reset release, the counts of ones and of zeros among the
+first 20 bits, the count of bridged logic outputs that differ from the logic's reset state at
+reset release (Design failures, section 1.23) and the time reversals of d_cosim, and it fails on
+any stop or error line of ngspice. With ``--copy-image`` it runs the logic from a copy of its
+image in the run's folder, and with ``--comment`` it adds a comment line to the deck, changes
+that once decided whether a run stopped. In CI the bench runs at 1.10, 1.16 and 1.30 V and at
+-30, 0, 60 and 110 C.
+
+The runs over the whole grid are listed in the following table. They come from ``signoff sim``
+of a copy of the converter's configuration with the bench added twice, once as it is and once
+with ``--copy-image``, at the typical process on the extracted core, two runs side by side. Both
+runs gave
+the same figures and time points at every point, and no point differed from the logic's reset
+state or took a step back. CPU seconds are those of the ngspice process and vary with the load
+of the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 10 10 8 12 10
+
+   * - Supply, V
+     - Temperature, C
+     - V1 swing, mV
+     - Ones, zeros
+     - Points
+     - CPU s
+     - Points, copied image
+     - CPU s, copied image
+   * - 1.10
+     - -30
+     - 124.8
+     - 4, 16
+     - 7,025
+     - 147
+     - 7,025
+     - 89
+   * - 1.10
+     - 0
+     - 85.8
+     - 8, 12
+     - 6,923
+     - 142
+     - 6,923
+     - 94
+   * - 1.10
+     - 60
+     - 79.3
+     - 13, 7
+     - 6,888
+     - 131
+     - 6,888
+     - 81
+   * - 1.10
+     - 110
+     - 89.7
+     - 16, 4
+     - 6,814
+     - 103
+     - 6,814
+     - 89
+   * - 1.16
+     - -30
+     - 129.1
+     - 4, 16
+     - 6,985
+     - 149
+     - 6,985
+     - 85
+   * - 1.16
+     - 0
+     - 87.4
+     - 8, 12
+     - 6,944
+     - 146
+     - 6,944
+     - 95
+   * - 1.16
+     - 60
+     - 81.8
+     - 13, 7
+     - 6,755
+     - 127
+     - 6,755
+     - 78
+   * - 1.16
+     - 110
+     - 93.4
+     - 16, 4
+     - 6,678
+     - 100
+     - 6,678
+     - 88
+   * - 1.26
+     - -30
+     - 137.6
+     - 4, 16
+     - 7,059
+     - 151
+     - 7,059
+     - 118
+   * - 1.26
+     - 0
+     - 93.5
+     - 8, 12
+     - 7,069
+     - 141
+     - 7,069
+     - 107
+   * - 1.26
+     - 60
+     - 107.3
+     - 13, 7
+     - 7,017
+     - 126
+     - 7,017
+     - 105
+   * - 1.26
+     - 110
+     - 100.4
+     - 16, 4
+     - 6,902
+     - 81
+     - 6,902
+     - 102
+   * - 1.30
+     - -30
+     - 141.3
+     - 4, 16
+     - 7,087
+     - 152
+     - 7,087
+     - 128
+   * - 1.30
+     - 0
+     - 96.2
+     - 8, 12
+     - 7,012
+     - 130
+     - 7,012
+     - 102
+   * - 1.30
+     - 60
+     - 110.4
+     - 13, 7
+     - 6,969
+     - 130
+     - 6,969
+     - 101
+   * - 1.30
+     - 110
+     - 103.4
+     - 16, 4
+     - 6,726
+     - 76
+     - 6,726
+     - 99
+
+At 1.16 V and 60 C the same deck with one more comment line gave the same figures and 6,755
+time points in 83 CPU s. Before the malloc perturbation was set, the grid gave the same figures
+and time points in 87 to 132 CPU s. Three of its points with the inputs at fixed levels during
+the ramp gave the same bits and swings within 0.4 mV. None of these runs stopped, nor did 84
+runs of the ramp alone to 8 us at fixed levels between 1.09 and 1.31 V and -35 and 120 C, and in
+40 runs of the deck to 0.2 us with comment lines of different lengths every bridged output held
+its reset level, with and without the perturbation.
+
+The conversion at typical with the deck that follows the supply and sets the perturbation
+(``signoff sim`` of the conversion bench alone, extracted core) gave trim code 4, 0.0282 % FS, a
+V1 swing of 89.7 mV, a latch margin of 488 ns, 46.5 uW and its first DVALID at 596.51 us, the
+figures of section 1, with 85,669 time points (85,595 in section 1) in 1553 CPU s.

@@ -67,7 +67,9 @@ listed in the following table.
      - A one-point trim applied to the code leaves 2.05 K at 125 C for a 1.5 % ratio residual.
      - high
      - Temperature is read from ln x with x = n - N mu, and the 27 C trim is an offset on ln x.
-     - The model's trim cases (pending with the model).
+     - The model bench's ratio cases at typical (Rp/Ru moved by +2 % and -2 %, own rows
+       trim_ratio_up and trim_ratio_down at 2.0 C), and trim_error over the five corners and
+       trim_error_mismatch over 20 samples.
    * - R8
      - C1 = 20 pF lets ota1 swing 0.34 V at fast_hot.
      - medium
@@ -78,7 +80,8 @@ listed in the following table.
      - Ota1 noise was rated at 1.7 mK per uV instead of 0.83 mK.
      - low
      - Budget corrected, ota1 held to 3 uV rms in band.
-     - resolution bench (pending).
+     - The resolution bench at typical, which prints the shares of ota1 and of the resistors
+       and converts the .noise density through the model.
    * - R10
      - The conversion bench's power leaves out the decimator, which runs under d_cosim.
      - low
@@ -136,9 +139,103 @@ reviewed in the same way, and its findings are listed in the following table.
        with the code.
      - low
      - Each trim switch under 0.2 % of Rp; the model bench includes codes 0 and 7.
-     - The model bench's trim cases at codes 0, 4 and 7 (pending with the model).
+     - The model bench's trim cases at typical, codes 0 and 7 reached through the rhigh sheet
+       resistance (own rows trim_code0 and trim_code7 at 2.0 C), beside code 4 of the nominal
+       part.
    * - D5
      - Mismatch taken from separate block decks gives one seed different draws in each deck.
      - low
      - The model bench simulates the blocks that feed one sample in one netlist.
-     - The model bench over its 20 samples (pending with the model).
+     - The model bench simulates bridge_core, ota1 and bias in one ngspice netlist for each
+       corner and each of its 20 samples.
+
+3 Review of the drawn core and of the model plan
+================================================
+
+The landing that drew the core was read as a designer would, run as a new user would, and run
+at corners that no locked row names. The plan of the model, the trim and the resolution
+estimate was then reviewed by a reader who had only the specification and the changed plan.
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - RST_N released inside a flip-flop's recovery or removal window can leave the one-hot
+       phase ring with no hot bit or two, which never recovers until the next reset.
+     - medium
+     - A two-flip-flop reset synchronizer for the logic and a self-correcting phase ring.
+     - Not built yet (listed in the open items).
+   * - L2
+     - The schematic's Rp and Rs lacked the fold heads of their layout, so the schematic's
+       balance (mu_dc 0.5246 at typ) differed from the extracted core's (0.5290).
+     - low
+     - Every folded resistor of the schematic carries the length that its layout has, heads
+       included (1.336 um a fold for rsil, 0.113 um for rhigh).
+     - The DC balance of the schematic and of the extracted core, recorded at typ and
+       slow_cold (Design failures, section 1.24).
+   * - L3
+     - ``make`` on a fresh clone ran a conversion and then failed, because rows printed no
+       value, and it printed no temperature.
+     - low
+     - The conversion bench prints the temperature that DOUT reads through the
+       characteristic, and its model row.
+     - The conversion bench prints temperature_c and model_gap_pct_fs. The power row still
+       prints no figure, so ``make`` still exits non-zero (listed in the open items).
+   * - L4
+     - At points between the locked corners the conversion stopped with a timestep too
+       small, during the supply ramp and around reset release, and whether it stopped hung on
+       details that do not change the circuit.
+     - high
+     - No stop came back at any point tried. A run of the deck under valgrind found that
+       d_cosim compares each output with event memory that it never clears, so an output that
+       is 1 in reset can fail to reach the circuit, depending on the heap's history. With
+       that memory forced to read 1, the phase drivers oscillated through the ramp and the run
+       crawled as in the review. Every ngspice run of the deck now starts with glibc's malloc
+       perturbation, which fills that memory with a byte that reads as no level, and every
+       input follows the supply (Design failures, section 1.23).
+     - The start-up bench over a grid of supplies and temperatures at the typical process, in
+       CI, with its rows on the swing, the first bits and the bridged reset levels; its run
+       with the logic image at a second path (Conversion runs, section 4); own row
+       logic_reset_levels of the conversion bench at every corner.
+   * - L5
+     - Conversions are 90 % of CI's CPU time, and a slow machine of 2 cores would come near
+       the 120-minute limit once the model and the flow are added.
+     - medium
+     - A CPU budget for the whole CI run, a conversion cut in time points, and time-outs with
+       a margin of two over the slowest recorded run.
+     - The conversion's time-out carries that margin. The cut in time points is not made yet
+       (listed in the open items as conversion_cpu).
+   * - M1
+     - The noise density at X and Y misses most of ota1's own noise, because in band the C1
+       loop is open against the bridge conductance.
+     - high
+     - The density is input-referred at a source in series with ota1's inputs, with V1P - V1M
+       as the output.
+     - The resolution bench prints the shares of ota1, rsil and rhigh, each of which must be
+       non-zero.
+   * - M2
+     - Forcing trim code 0 at typical puts mu below zero at -40 C, so DOUT clips and the case
+       reads the clipping, not the switches.
+     - medium
+     - Codes 0 and 7 are reached by moving the rhigh sheet resistance so that the search picks
+       them.
+     - The model bench's trim-code cases, which fail when the search picks another code.
+   * - M3
+     - Thirty results at LEN 2500 filter out the flicker noise below about 6.5 Hz and read low.
+     - low
+     - A record of 200 results (1 s), with the rms of the density through the sinc2 response
+       from 1 Hz printed beside it.
+     - The resolution bench and its own row resolution_agreement (within 20 %).
+   * - M4
+     - With a synchronizer the first DVALID lands 577 to 578 us after RST_N, and a bench that
+       counts from the first CLK rise fails.
+     - low
+     - The benches count from the synchronized release, and the datasheet gives both counts.
+     - Not built yet, with the synchronizer (listed in the open items).

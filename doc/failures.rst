@@ -306,3 +306,62 @@ the core's edge to ota1 or to fir_dac. Those routes keep an estimate of their ow
 extracted netlist: 20 fF each, for 100 um at 2 fF per 10 um. The timing bench keeps 30 fF on
 each gate line, more than the 26 fF that route and core now give together, and twice that in its
 second run.
+
+1.23 Logic outputs lost at start-up
+-----------------------------------
+
+Conversions at supplies and temperatures between the locked corners stopped with a timestep
+too small during the supply ramp or around reset release, or crawled through more than 100,000
+time points, and decks that differed only in the path of the logic's Icarus image or in a
+comment line split between stopping and converting. The start-up bench (Conversion runs,
+section 4) ran every point of a grid of four supplies and four temperatures at typical to its
+20th bit, with the inputs at fixed levels and with every input following the supply, and 84
+runs of the supply ramp alone at fixed levels (1.09 to 1.31 V, -35 to 120 C) reached 8 us
+without a stop. The cause was therefore not a point of supply and temperature.
+
+A run of the start-up deck to 2 us under valgrind's memcheck found one use of uninitialised
+memory, in d_cosim. d_cosim sends an output to ngspice only when its Icarus value differs from
+the last value sent, and it keeps that value in event memory that it allocates at its first
+call and never clears. The memory holds whatever the heap held there before, so it follows the
+deck's text and the image's path. Where it holds the level 1, an output that the logic holds
+at 1 in reset is never sent, and the driver cell's input stays at 0 until the logic first
+changes that output after reset release.
+
+With the grown part of every reallocation filled with the level 1 by a preloaded library, the
+bridged outputs that are 1 in reset (PHASE_N[1], PHASE_N[3], EVAL_N, TAP[1], TAP[3], TAP_N[2]
+and TAP_N[4]) stayed at 0 at 1.16 V and 60 C. P3 then stood high through the ramp, so the
+StrongARM and its latch were clocked throughout, and with E1_N and EV_N both active the
+interlocks of P0, P1 and EV formed a ring of three inversions that oscillated through the whole
+ramp, each phase crossing half the supply about 300 times in the first 8 us. That run took
+5,184 time points and 190 CPU s to 8 us, against 505 points and 9 s, and the start-up run was
+stopped unfinished after 12 CPU minutes, six times a normal run. Floating-point traps around the
+compiled PSP103, set as in section 1.16, caught no invalid operation in that time, but showed
+Newton iterates of 20 to 45 V on ota2's mirror stack and up to 1.5 kV on resistors of the
+bridge core, the runaway that ends in NaN where a step fails. A fill that reads as no logic
+level, or as 0, left every bridged output at its reset level. Driving every output of the logic
+to 1 and then to 0 in its first two nanoseconds did not help, so a change of the logic's reset
+state does not remove the fault.
+
+glibc's malloc perturbation fills every new block with one byte and every freed block with
+another. d_cosim's event memory grows in place into a freed block, and a library preloaded to
+print it showed pointers left there by earlier data without the perturbation, and with it only
+the freed block's fill, its size and its list pointers, none of which reads as the level 1. Every
+ngspice run of the conversion deck now sets it (GLIBC_TUNABLES=glibc.malloc.perturb=165). The
+start-up bench also checks that the twelve bridged outputs hold the logic's reset levels at
+reset release, so an output lost in this way fails the bench by name instead of as a stop. A
+d_cosim that cleared its event memory at its first call would make the perturbation
+unnecessary.
+
+1.24 Schematic balance without the fold heads
+---------------------------------------------
+
+The schematic gave Rp, Rs and the rhigh units the drawn length of their segments only, while
+every fold of the layout adds the resistance of its two heads (section 1.20). The extracted
+core's DC balance at typical was therefore 0.5290 and the schematic's 0.5246, so a block bench
+on the schematic did not describe the drawn part. Each folded resistor of the schematic now
+carries its segments' length plus the equivalent length of the heads of every fold after the
+first, 1.336 um for rsil and 0.113 um for rhigh, the figures with which layout/reduce_core.py
+merges the extracted folds. With them the balance of the conversion bench's trim search, run
+alone through ``signoff sim`` with and without ``--schematic``, is 0.52895 on both netlists at
+typical (trim code 4) and 0.17567 on both at slow_cold (trim code 6), so they agree within
+0.001 % FS. The core still passes LVS against the changed schematic.

@@ -23,26 +23,27 @@ C {ipin.sym} 0 -340 0 0 {name=p15 lab=J4}
 C {iopin.sym} 0 -320 0 0 {name=p16 lab=VT}
 
 T {Top resistor} 160 -120 0 0 0.3 0.3 {}
+T {Lengths include the heads of the layout's folds: 1.336 um a fold for rsil, 0.113 um for rhigh} 160 -260 0 0 0.2 0.2 {}
 T {rsil 34.7 kOhm: VT near 0.64 VDD at 27 C} 220 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=RS w=0.5e-6 l=2574e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=RS w=0.5e-6 l=2588.696e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=VT}
 
 T {Rp of node X, trim at its X end} 360 -120 0 0 0.3 0.3 {}
 T {rsil base 0.84 Rp4 (107 kOhm)} 420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RPX0 w=0.5e-6 l=7950.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RPX0 w=0.5e-6 l=8005.376e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 lab=VT}
 C {lab_pin.sym} 400 30 0 1 {name=l4 lab=PX2}
 T {segment 0.16 Rp4, trim bit 2} 420 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 100 0 0 {name=RPX3 w=0.5e-6 l=1514.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 100 0 0 {name=RPX3 w=0.5e-6 l=1523.752e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 1 {name=l5 lab=PX2}
 C {lab_pin.sym} 400 130 0 1 {name=l6 lab=PX1}
 T {segment 0.08 Rp4, trim bit 1} 420 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=RPX2 w=0.5e-6 l=757.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=RPX2 w=0.5e-6 l=761.208e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 1 {name=l7 lab=PX1}
 C {lab_pin.sym} 400 230 0 1 {name=l8 lab=PX0}
 T {segment 0.04 Rp4, trim bit 0} 420 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=RPX1 w=0.5e-6 l=378.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=RPX1 w=0.5e-6 l=379.936e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l9 lab=PX0}
 C {lab_pin.sym} 400 330 0 1 {name=l10 lab=X}
 T {20 um shorting switches: 2 in series stay under 0.4 % of Rp at slow_cold} 560 40 0 0 0.2 0.2 {}
@@ -63,16 +64,16 @@ C {lab_pin.sym} 540 330 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 540 300 0 1 {name=l22 lab=VSS}
 
 T {Rp of node Y, trim at its Y end} 660 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RPY1 w=0.5e-6 l=378.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RPY1 w=0.5e-6 l=379.936e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 700 30 0 1 {name=l24 lab=PY0}
-C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RPY2 w=0.5e-6 l=757.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RPY2 w=0.5e-6 l=761.208e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l25 lab=PY0}
 C {lab_pin.sym} 700 130 0 1 {name=l26 lab=PY1}
-C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RPY3 w=0.5e-6 l=1514.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 200 0 0 {name=RPY3 w=0.5e-6 l=1523.752e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 1 {name=l27 lab=PY1}
 C {lab_pin.sym} 700 230 0 1 {name=l28 lab=PY2}
-C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=RPY0 w=0.5e-6 l=7950.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=RPY0 w=0.5e-6 l=8005.376e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 1 {name=l29 lab=PY2}
 C {lab_pin.sym} 700 330 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 0 0 0 {name=MTY0 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -93,19 +94,19 @@ C {lab_pin.sym} 840 200 0 1 {name=l42 lab=VSS}
 
 T {Rn of node X, five units to VSS} 960 -220 0 0 0.3 0.3 {}
 T {rhigh unit 370 kOhm, 1050 um2 for matching and flicker noise} 1000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RNX1 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RNX1 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l43 lab=NX1}
 C {lab_pin.sym} 1000 30 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=RNX2 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=RNX2 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l45 lab=NX2}
 C {lab_pin.sym} 1100 30 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RNX3 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RNX3 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l47 lab=NX3}
 C {lab_pin.sym} 1200 30 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=RNX4 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=RNX4 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l49 lab=NX4}
 C {lab_pin.sym} 1300 30 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=RNX5 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=RNX5 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 1 {name=l51 lab=NX5}
 C {lab_pin.sym} 1400 30 0 1 {name=l52 lab=VSS}
 T {always-on dummies, same size as the DAC switches} 1000 -180 0 0 0.2 0.2 {}
@@ -136,19 +137,19 @@ C {lab_pin.sym} 1400 -70 0 1 {name=l71 lab=NX5}
 C {lab_pin.sym} 1400 -100 0 1 {name=l72 lab=VSS}
 
 T {Rn of node Y, five units from VT} 1560 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RNY1 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RNY1 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l73 lab=VT}
 C {lab_pin.sym} 1600 30 0 1 {name=l74 lab=NY1}
-C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RNY2 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RNY2 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 1 {name=l75 lab=VT}
 C {lab_pin.sym} 1700 30 0 1 {name=l76 lab=NY2}
-C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=RNY3 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=RNY3 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l77 lab=VT}
 C {lab_pin.sym} 1800 30 0 1 {name=l78 lab=NY3}
-C {sg13g2_pr/rhigh.sym} 1900 0 0 0 {name=RNY4 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1900 0 0 0 {name=RNY4 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 1 {name=l79 lab=VT}
 C {lab_pin.sym} 1900 30 0 1 {name=l80 lab=NY4}
-C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=RNY5 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=RNY5 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l81 lab=VT}
 C {lab_pin.sym} 2000 30 0 1 {name=l82 lab=NY5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=MDY1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -180,10 +181,10 @@ C {lab_pin.sym} 2000 100 0 1 {name=l102 lab=VSS}
 T {DAC taps: unit A from VT, unit B to VSS} 2160 -220 0 0 0.3 0.3 {}
 T {S on: A feeds X and B drains Y. J on: A and B meet at VT/2, no current into X or Y} 2160 -190 0 0 0.2 0.2 {}
 T {4 um switches: 0.3 % of a unit at slow_cold, so Ron and its TC stay small against Ru} 2160 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=RA1 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=RA1 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -30 0 1 {name=l103 lab=VT}
 C {lab_pin.sym} 2200 30 0 1 {name=l104 lab=DA1}
-C {sg13g2_pr/rhigh.sym} 2200 300 0 0 {name=RB1 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2200 300 0 0 {name=RB1 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 270 0 1 {name=l105 lab=DB1}
 C {lab_pin.sym} 2200 330 0 1 {name=l106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 100 0 0 {name=MSA1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -201,10 +202,10 @@ C {lab_pin.sym} 2400 120 0 1 {name=l115 lab=DA1}
 C {lab_pin.sym} 2360 150 0 0 {name=l116 lab=J1}
 C {lab_pin.sym} 2400 180 0 1 {name=l117 lab=DB1}
 C {lab_pin.sym} 2400 150 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 2500 0 0 0 {name=RA2 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2500 0 0 0 {name=RA2 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=l119 lab=VT}
 C {lab_pin.sym} 2500 30 0 1 {name=l120 lab=DA2}
-C {sg13g2_pr/rhigh.sym} 2500 300 0 0 {name=RB2 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2500 300 0 0 {name=RB2 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 1 {name=l121 lab=DB2}
 C {lab_pin.sym} 2500 330 0 1 {name=l122 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 100 0 0 {name=MSA2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -222,10 +223,10 @@ C {lab_pin.sym} 2700 120 0 1 {name=l131 lab=DA2}
 C {lab_pin.sym} 2660 150 0 0 {name=l132 lab=J2}
 C {lab_pin.sym} 2700 180 0 1 {name=l133 lab=DB2}
 C {lab_pin.sym} 2700 150 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 2800 0 0 0 {name=RA3 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 0 0 0 {name=RA3 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 1 {name=l135 lab=VT}
 C {lab_pin.sym} 2800 30 0 1 {name=l136 lab=DA3}
-C {sg13g2_pr/rhigh.sym} 2800 300 0 0 {name=RB3 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 300 0 0 {name=RB3 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 270 0 1 {name=l137 lab=DB3}
 C {lab_pin.sym} 2800 330 0 1 {name=l138 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 100 0 0 {name=MSA3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -243,10 +244,10 @@ C {lab_pin.sym} 3000 120 0 1 {name=l147 lab=DA3}
 C {lab_pin.sym} 2960 150 0 0 {name=l148 lab=J3}
 C {lab_pin.sym} 3000 180 0 1 {name=l149 lab=DB3}
 C {lab_pin.sym} 3000 150 0 1 {name=l150 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 3100 0 0 0 {name=RA4 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3100 0 0 0 {name=RA4 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 -30 0 1 {name=l151 lab=VT}
 C {lab_pin.sym} 3100 30 0 1 {name=l152 lab=DA4}
-C {sg13g2_pr/rhigh.sym} 3100 300 0 0 {name=RB4 w=2e-6 l=522e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3100 300 0 0 {name=RB4 w=2e-6 l=522.339e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 270 0 1 {name=l153 lab=DB4}
 C {lab_pin.sym} 3100 330 0 1 {name=l154 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 100 0 0 {name=MSA4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

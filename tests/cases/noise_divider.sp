@@ -1,0 +1,14 @@
+* noise_divider.sp    divider whose .noise output the noise tests read
+* R1 gives three quarters of the output noise and R2 one quarter.
+V1 in 0 dc 0 ac 1
+R1 in out 1k
+R2 out 0 3k
+.control
+set num_threads=1
+set sqrnoise
+noise v(out) v1 dec 2 1 100 1
+setplot noise1
+set filetype=ascii
+write noise_divider_raw.txt
+.endc
+.end

@@ -1,0 +1,13 @@
+* noise_totals_only.sp    the divider without device contributions
+V1 in 0 dc 0 ac 1
+R1 in out 1k
+R2 out 0 3k
+.control
+set num_threads=1
+set sqrnoise
+noise v(out) v1 dec 2 1 100
+setplot noise1
+set filetype=ascii
+write noise_totals_only_raw.txt
+.endc
+.end
