@@ -40,23 +40,16 @@ if {[llength $argv] == 1 && [lindex $argv 0] eq "--reference"} {
     exit 2
 }
 
-proc setting {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
-}
-
 # Any failure ends the bench with its message on one line, so that the
 # sign-off report quotes the cause rather than the line that raised it.
 if {[catch {
-set dir     [setting DIR]
-set header  [setting HEADER]
-set netlist [setting NETLIST]
-set corner  [setting CORNER]
-set vdd     [measure::number vdd [setting VDD]]
-set temp    [measure::number temp [setting TEMP]]
-set ibias   [measure::number ibias [setting IBIAS]]
+set dir     [measure::setting DIR]
+set header  [measure::setting HEADER]
+set netlist [measure::setting NETLIST]
+set corner  [measure::setting CORNER]
+set vdd     [measure::number vdd [measure::setting VDD]]
+set temp    [measure::number temp [measure::setting TEMP]]
+set ibias   [measure::number ibias [measure::setting IBIAS]]
 
 # ----------------------------------------------------------------------------
 # ngspice runs
@@ -221,8 +214,8 @@ set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
     [result $output v1m_high] [result $output v1m_low] [result $output vcm1]]
 set vcm1_excursion [expr {[result $output vcm1_high] - [result $output vcm1_low]}]
 set bridge_rows [measure::read_events [file join $dir bridge_events.txt] [dict size $driven_inputs]]
-set reset_errors [startup::reset_errors $bridge_rows $reset_release [lmap output [dict keys $driven_inputs] {
-    dict get $reset_levels $output
+set reset_errors [startup::reset_errors $bridge_rows $reset_release [lmap node [dict keys $driven_inputs] {
+    dict get $reset_levels $node
 }]]
 set latch [measure::latch_margin [measure::read_events [file join $dir latch_events.txt] 3] \
     $reset_release]

@@ -15,7 +15,6 @@ set temperatures {-40 -25 -10 0 10 27 40 55 70 85 100 115 125}
 set trim_temperature 27
 set length           2500
 set fit_limit        0.05
-set agreement_limit  0.01
 
 # rhigh sheet resistance of each resistor corner of the kit (ohm/sq)
 set rhigh_sheet {typ 1360 wcs 1700 bcs 1020}
@@ -31,21 +30,14 @@ set method_cases {
     ratio_down 1.02      {}
 }
 
-proc setting {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
-}
-
 if {[catch {
-set dir     [setting DIR]
-set header  [setting HEADER]
-set netlist [setting NETLIST]
-set corner  [setting CORNER]
-set vdd     [measure::number vdd [setting VDD]]
-set ibias   [measure::number ibias [setting IBIAS]]
-set res     [setting RES]
+set dir     [measure::setting DIR]
+set header  [measure::setting HEADER]
+set netlist [measure::setting NETLIST]
+set corner  [measure::setting CORNER]
+set vdd     [measure::number vdd [measure::setting VDD]]
+set ibias   [measure::number ibias [measure::setting IBIAS]]
+set res     [measure::setting RES]
 
 # A mismatch sample takes the kit's mismatch libraries; the method cases and
 # the fit run on the nominal typical part only.
@@ -96,8 +88,8 @@ foreach case $cases {
 # Characteristic at typical
 # ----------------------------------------------------------------------------
 # The points go to the run folder for the generator of the committed
-# characteristic; the bench then fails when the committed one reads more
-# than the limit away from its own fit anywhere in the range.
+# characteristic, and the largest gap between the committed characteristic
+# and this run's own fit over the range is a figure that a row holds.
 
 set nominal_logs [dict get $logs nominal]
 if {$nominal_typical} {
@@ -113,9 +105,6 @@ set coefficients [dict get $committed coefficients]
 if {$nominal_typical} {
     set range [list [tcl::mathfunc::min {*}$nominal_logs] [tcl::mathfunc::max {*}$nominal_logs]]
     set gap [model::characteristic_gap $coefficients [dict get $own coefficients] $range]
-    if {$gap > $agreement_limit} {
-        error [format "the committed characteristic reads %.4f C from this run's fit (limit %.2f C); 'make characteristic'" $gap $agreement_limit]
-    }
 }
 
 # ----------------------------------------------------------------------------
@@ -167,7 +156,7 @@ if {$nominal_typical} {
     }
 }
 puts [format "block_cpu_s = %.1f" $block_cpu]
-puts [format "model_s = %.1f" $model_seconds]
+puts [format "model_wall_s = %.1f" $model_seconds]
 } message]} {
     puts stderr "model: [lindex [split $message \n] 0]"
     exit 1

@@ -29,13 +29,6 @@ set c1_side       189.7e-6
 set servo_gain    1000
 set servo_gm      1e-6
 
-proc setting {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
-}
-
 # ----------------------------------------------------------------------------
 # .noise deck
 # ----------------------------------------------------------------------------
@@ -155,11 +148,11 @@ proc cpu_seconds {} {
 # Any failure ends the bench with its message on one line, so that the
 # sign-off report quotes the cause rather than the line that raised it.
 if {[catch {
-set dir     [setting DIR]
-set header  [setting HEADER]
-set netlist [setting NETLIST]
-set vdd     [noise::number vdd [setting VDD]]
-set ibias   [noise::number ibias [setting IBIAS]]
+set dir     [measure::setting DIR]
+set header  [measure::setting HEADER]
+set netlist [measure::setting NETLIST]
+set vdd     [noise::number vdd [measure::setting VDD]]
+set ibias   [noise::number ibias [measure::setting IBIAS]]
 
 # ----------------------------------------------------------------------------
 # Trim code and block figures at 27 C

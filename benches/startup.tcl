@@ -48,23 +48,16 @@ while {[llength $argv] > 0} {
     }
 }
 
-proc setting {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
-}
-
 if {[catch {
-set dir     [setting DIR]
-set header  [setting HEADER]
-set netlist [setting NETLIST]
-set corner  [setting CORNER]
-set vdd     [measure::number vdd [setting VDD]]
-set temp    [measure::number temp [setting TEMP]]
-set ibias   [measure::number ibias [setting IBIAS]]
-if {[setting PROCESS] ne "tt"} {
-    error "the start-up bench holds the trim code of the typical process, not [setting PROCESS]"
+set dir     [measure::setting DIR]
+set header  [measure::setting HEADER]
+set netlist [measure::setting NETLIST]
+set corner  [measure::setting CORNER]
+set vdd     [measure::number vdd [measure::setting VDD]]
+set temp    [measure::number temp [measure::setting TEMP]]
+set ibias   [measure::number ibias [measure::setting IBIAS]]
+if {[measure::setting PROCESS] ne "tt"} {
+    error "the start-up bench holds the trim code of the typical process, not [measure::setting PROCESS]"
 }
 set point "$corner at $vdd V, $temp C"
 
@@ -131,8 +124,8 @@ set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
 set taken [measure::sampled_bits [measure::read_events [file join $dir bitstream_events.txt] 3]]
 lassign [startup::bit_counts $taken $bits $first_bit [expr {$clock_period / 2}]] ones zeros
 set bridge_rows [measure::read_events [file join $dir bridge_events.txt] [dict size $driven_inputs]]
-set reset_errors [startup::reset_errors $bridge_rows $reset_release [lmap output [dict keys $driven_inputs] {
-    dict get $reset_levels $output
+set reset_errors [startup::reset_errors $bridge_rows $reset_release [lmap node [dict keys $driven_inputs] {
+    dict get $reset_levels $node
 }]]
 
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]

@@ -13,6 +13,14 @@ proc measure::number {name value} {
     return $value
 }
 
+# A setting that signoff passes to a command bench
+proc measure::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
 # ----------------------------------------------------------------------------
 # DC bridge balance
 # ----------------------------------------------------------------------------

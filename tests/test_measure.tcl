@@ -158,4 +158,15 @@ check_error "window too short" {measure::window_sum {1 0 1} 4}
 check_error "window garbled bit" {measure::window_sum {1 0 x 1 0 1 1 0} 4}
 check_error "window zero length" {measure::window_sum {1 0} 0}
 
+# ----------------------------------------------------------------------------
+# Settings from signoff
+# ----------------------------------------------------------------------------
+
+set env(SIGNOFF_TESTSETTING) 1.08
+check_equal setting_given [measure::setting TESTSETTING] 1.08
+set env(SIGNOFF_TESTSETTING) ""
+check_error setting_empty {measure::setting TESTSETTING}
+unset env(SIGNOFF_TESTSETTING)
+check_error setting_missing {measure::setting TESTSETTING}
+
 finish
