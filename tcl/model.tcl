@@ -217,17 +217,32 @@ proc model::largest_error {coefficients logs temperatures {offset 0.0}} {
     return $worst
 }
 
-# Lowest order whose largest fit error stays under the limit
-proc model::fit_lowest {logs temperatures limit {highest 6}} {
+# Lowest order whose largest fit error stays under the limit, or else the
+# highest order tried, with met set to 0
+proc model::fit_best {logs temperatures limit {highest 6}} {
+    set best {}
     for {set order 1} {$order <= $highest} {incr order} {
         if {[llength $logs] <= $order + 1} { break }
         set coefficients [fit $logs $temperatures $order]
         set worst [largest_error $coefficients $logs $temperatures]
+        set best [dict create order $order coefficients $coefficients fit_error $worst met 0]
         if {$worst < $limit} {
-            return [dict create order $order coefficients $coefficients fit_error $worst]
+            dict set best met 1
+            return $best
         }
     }
-    error "no fit up to order $highest stays under $limit C"
+    if {$best eq ""} {
+        error "[llength $logs] points fix no fit"
+    }
+    return $best
+}
+
+proc model::fit_lowest {logs temperatures limit {highest 6}} {
+    set best [fit_best $logs $temperatures $limit $highest]
+    if {![dict get $best met]} {
+        error "no fit up to order $highest stays under $limit C"
+    }
+    return $best
 }
 
 # ----------------------------------------------------------------------------

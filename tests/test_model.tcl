@@ -29,6 +29,11 @@ check_near fit_c2 [lindex $fit 2] 30.0 1e-6
 set lowest [model::fit_lowest $logs $temperatures 0.05]
 check_equal lowest_order [dict get $lowest order] 2
 check lowest_error {[dict get $lowest fit_error] < 1e-6}
+set best [model::fit_best $logs [lmap t $temperatures {expr {$t + 3.0 * ($t > 200)}}] 0.05 2]
+check_equal best_unmet_order [dict get $best order] 2
+check_equal best_unmet_flag [dict get $best met] 0
+check best_unmet_error {[dict get $best fit_error] > 0.05}
+check_equal best_met_flag [dict get [model::fit_best $logs $temperatures 0.05] met] 1
 check_error fit_lowest_none {model::fit_lowest $logs [lmap t $temperatures {expr {$t + 3.0 * ($t > 200)}}] 0.05 2}
 check_error fit_too_few {model::fit {0.5 0.7} {1 2} 2}
 check_error fit_unequal {model::fit {0.5 0.7 0.9 1.0} {1 2 3} 1}
