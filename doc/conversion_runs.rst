@@ -14,101 +14,114 @@ and the sequencer and decimator run under d_cosim. CPU seconds are the user and 
 the ngspice process, and time points are those that ngspice reports for the transient. Each run
 is listed with the run that made it.
 
-The runs of the final design are listed in the following table. They come from ``.ci/run`` on
-a clean clone of the commit that put the extracted core into the conversion, with all seven
-conversions running side by side with the other benches on 8 cores.
+The runs of the present design are listed in the following table. They come from ``.ci/run``
+on a clean clone of the present code, with all seven
+conversions running side by side with the other benches on 8 cores. The model gap is the
+difference between the transistor result and the model's result at the same corner, from the
+bench's own block simulation, and the reading is the temperature that the transistor result
+gives through the characteristic, before any trim.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 7 9 9 12 10 10 10 9
+   :widths: 16 6 7 9 9 9 9 9 9 9
 
    * - Corner
      - Trim
      - CPU s
      - Points
-     - First DVALID
      - Error, % FS
+     - Model gap, % FS
+     - Reading, C
      - V1 swing, mV
      - Latch margin, ns
      - Power, uW
    * - typ
      - 4
-     - 1180
-     - 85,595
-     - 596.511 us
+     - 1315
+     - 85,669
      - 0.0282
+     - 0.0183
+     - 27.06
      - 89.7
      - 488.0
      - 46.50
    * - slow_cold
      - 6
-     - 1135
-     - 83,537
-     - 596.511 us
-     - 0.0049
-     - 190.1
-     - 486.7
+     - 1209
+     - 83,470
+     - 0.0171
+     - 0.0244
+     - -42.74
+     - 195.5
+     - 486.8
      - 34.01
    * - slow_hot
      - 6
-     - 1110
-     - 84,293
-     - 596.511 us
+     - 1245
+     - 84,217
      - 0.0319
-     - 130.0
+     - 0.0183
+     - 121.80
+     - 129.8
      - 487.2
      - 34.45
    * - fast_cold
      - 1
-     - 1168
-     - 87,322
-     - 596.511 us
+     - 1260
+     - 87,257
      - 0.0260
-     - 181.3
+     - 0.0305
+     - -38.49
+     - 181.2
      - 488.5
      - 64.44
    * - fast_hot
      - 1
-     - 1139
-     - 84,915
-     - 596.511 us
+     - 1275
+     - 84,954
      - 0.0403
+     - 0.0305
+     - 127.07
      - 158.1
      - 488.3
      - 63.28
    * - slow_cold, sample 1
      - 6
-     - 1202
-     - 90,193
-     - 596.511 us
+     - 1308
+     - 90,113
      - 0.0449
-     - 198.0
-     - 487.2
+     - 0.0732
+     - -43.02
+     - 205.1
+     - 486.4
      - 35.17
    * - slow_cold, sample 2
      - 6
-     - 1205
-     - 91,355
-     - 596.511 us
+     - 1341
+     - 91,359
      - 0.0843
-     - 201.3
-     - 486.5
+     - 0.0305
+     - -42.99
+     - 209.5
+     - 487.1
      - 34.28
 
-A second run of ``.ci/run`` on a clean clone, of the commit that followed, gave the same
-figures with 1110 to 1231 CPU s per conversion, so the CPU time varies by a few per cent with the
-load of the machine. Every run reaches its first DVALID at the cycle that the sequencer defines,
-and for each the decimator's result equals the sinc2 window of the bits that it took. No run
-took a step back after the logic had advanced. Every run is over the budget of 15 CPU minutes,
-by up to 37 % (sample 1 in the second run), and over the aim of 10. The time goes to the step control that follows the
-comparator's regeneration (section 2), and the drawn core's netlist adds about 17 % to the
-runs on its schematic. The excursion of VCM1 from reset release to the first DVALID is 27.7 to
-148.6 mV, most of it the settling of VCM1 after the supply ramp (Design failures, section 1.13).
-Power is the ngspice supply power of the transistor circuit over the judged window, without the
-logic. The bridge balance moved from the schematic core's (mu_dc 0.5290 at typ against 0.5246, and
-0.1757 at slow_cold against 0.1692) because each fold of a drawn resistor adds its end
-resistance, which the schematic leaves out (Design failures, section 1.20). The trim codes of
-the five corners are unchanged, and both mismatch samples now take code 6 instead of 7.
+Every run reaches its first DVALID at 596.511 us, the cycle that the sequencer defines, and for
+each the decimator's result equals the sinc2 window of the bits that it took. No run took a
+step back after the logic had advanced, and every bridged logic output stood at its reset level
+at reset release. Every run is over the budget of 15 CPU minutes, by up to 49 % (sample 2), and
+over the aim of 10. The time goes to the step control that follows the comparator's
+regeneration (section 2), and the drawn core's netlist adds about 17 % to the runs on its
+schematic. The same conversion at typical, run alone beside the start-up grid, took 1553 CPU s
+for the same figures (section 4). Power is the ngspice supply power of the transistor circuit
+over the judged window, without the logic.
+
+Against the last run of the list below, made before every input followed the supply during
+the ramp, the errors and powers are the same but at slow_cold, whose error moved from 0.0049 to
+0.0171 % FS. The swing of V1 rose at slow_cold from 190.1 to 195.5 mV and in the two samples
+from 198.0 and 201.3 mV to 205.1 and 209.5 mV, and the latch margins moved by less than 1 ns.
+The bridge balance is that of the extracted core, which the schematic now matches (Design
+failures, section 1.24).
 
 Earlier runs on the way to this design are recorded in the following list.
 
@@ -150,6 +163,12 @@ Earlier runs on the way to this design are recorded in the following list.
 - The same reduced netlist with a third probe, on the NAND latch's set pair, and 20 fF of route
   on X, Y and each DAC gate line beside it, the conversion bench alone at slow_cold: converted
   within 0.0049 % FS in 1100 CPU s (83,537 points), V1 swing 190.1 mV.
+- The same in ``.ci/run`` on a clean clone, with CLK, TRIM and IBIAS still at their full
+  levels during the supply ramp: all seven conversions converted, typ 0.0282, slow_cold 0.0049,
+  slow_hot 0.0319, fast_cold 0.0260, fast_hot 0.0403, sample 1 0.0449 and sample 2 0.0843 % FS,
+  in 1110 to 1205 CPU s (1110 to 1231 s in a second such run), with V1 swings of 190.1 mV at
+  slow_cold and 198.0 and 201.3 mV in the samples, latch margins of at least 486.5 ns and
+  46.50 uW at typ.
 
 2 Numerical settings
 ====================

@@ -210,8 +210,9 @@ The findings are listed in the following table.
      - medium
      - A CPU budget for the whole CI run, a conversion cut in time points, and time-outs with
        a margin of two over the slowest recorded run.
-     - The conversion's time-out carries that margin. The cut in time points is not made yet
-       (listed in the open items as conversion_cpu).
+     - The conversion's time-out carries that margin. The cut in time points is not made yet,
+       and the whole CI run took 199.1 CPU minutes (listed in the open items as conversion_cpu
+       and ci_cpu).
    * - M1
      - The noise density at X and Y misses most of ota1's own noise, because in band the C1
        loop is open against the bridge conductance.

@@ -346,11 +346,12 @@ glibc's malloc perturbation fills every new block with one byte and every freed 
 another. d_cosim's event memory grows in place into a freed block, and a library preloaded to
 print it showed pointers left there by earlier data without the perturbation, and with it only
 the freed block's fill, its size and its list pointers, none of which reads as the level 1. Every
-ngspice run of the conversion deck now sets it (GLIBC_TUNABLES=glibc.malloc.perturb=165). The
-start-up bench also checks that the twelve bridged outputs hold the logic's reset levels at
-reset release, so an output lost in this way fails the bench by name instead of as a stop. A
-d_cosim that cleared its event memory at its first call would make the perturbation
-unnecessary.
+ngspice run of the conversion deck now starts with it (GLIBC_TUNABLES=glibc.malloc.perturb=165).
+The start-up and conversion benches also check that the twelve bridged outputs hold the logic's
+reset levels at reset release, so an output lost in this way fails a row by name instead of as
+a stop. A d_cosim that cleared its event memory at its first call would make the perturbation
+unnecessary. No run of the start-up grid, with or without the perturbation, stopped as the
+review's runs did, so the fix rests on the mechanism that the forced fill reproduced.
 
 1.24 Schematic balance without the fold heads
 ---------------------------------------------

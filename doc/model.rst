@@ -97,3 +97,89 @@ plus flicker noise, and a seeded sequence with that density, white plus flicker 
 at LEN 2500 (1 s), each is read through the characteristic, and the resolution is their
 standard deviation. The rms that the density gives through the sinc2 response from 1 Hz is
 printed beside it, and the two must agree within 20 %.
+
+5 Results
+=========
+
+The model bench's figures in ``.ci/run`` on a clean clone of the present code are listed in the
+following table. They are model figures, with parameters from the extracted core and the ota1
+and bias schematics. The bench sweeps temperature itself, so the cold and hot corners of one
+process and supply give the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 10 10 10 12 12
+
+   * - Corners
+     - Trim
+     - mu at 27 C
+     - C1, pF
+     - Gain, dB
+     - Untrimmed spread, C
+     - Error after trim, C
+   * - typ
+     - 4
+     - 0.52895
+     - 54.01
+     - 69.07
+     - 0.005
+     - 0.007
+   * - slow_cold, slow_hot
+     - 6
+     - 0.51713
+     - 59.41
+     - 68.78
+     - 3.308
+     - 0.086
+   * - fast_cold, fast_hot
+     - 1
+     - 0.53547
+     - 48.61
+     - 69.02
+     - 1.902
+     - 0.024
+
+Over the 20 mismatch samples at typical, ota1's offset ranges from -0.375 to +0.374 mV, the
+untrimmed spread from 0.15 to 0.97 C, and the error after trim is at most 0.553 C (sample 10),
+against the 2.0 C of the specification. The trim-method cases at typical give 0.066 C with
+code 0, 0.121 C with code 7, 0.049 C with Rp/Ru 2 % high (where the search picks code 3) and
+0.006 C with Rp/Ru 2 % low. The characteristic is a cubic in ln x, with a largest fit error of
+0.0046 C. The additive error that the offset trim cannot cancel is what remains: ota1's offset
+through Gd, and the change of the trim switches' share of Rp with temperature.
+
+The resolution bench at typical gives the figures in the following table, from the same run.
+They are estimates from .noise, carried into the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20
+
+   * - Figure
+     - Value
+   * - Share of ota1, rhigh, rsil in the in-band noise
+     - 97.5, 2.2, 0.3 %
+   * - White density, flicker density at 1 Hz
+     - 40.9, 1459 nV/rtHz
+   * - Flicker corner
+     - 1272 Hz
+   * - In-band rms from 1 Hz, sinc2 of LEN 2500
+     - 2.95 uV
+   * - Sensitivity
+     - 0.825 mK/uV
+   * - rms from the density
+     - 2.43 mK
+   * - Standard deviation of 200 results (resolution)
+     - 2.83 mK
+   * - Model against density
+     - +16.4 %
+
+ota1's input pair sets the resolution, so the 2 mK stretch row would need less flicker noise
+from ota1 (a larger pair, or the chopped ota1 that a later version may have). The spread of a
+1 s record is itself uncertain: in 15 runs of the bench with other seeds of the noise sequence,
+made while the bench was built and not part of CI, the record read -11 to +15 % against the
+density, so the 20 % row can be missed by a change of the design that leaves the noise as it is.
+
+At every corner the conversion bench runs the model from the same reset with LEN 128 at its own
+corner and temperature, and the model's result lies within 0.0305 % FS of the transistor
+result at the corners (0.0732 % FS in mismatch sample 1), against the 0.2 % FS of the
+specification (Conversion runs, section 1).

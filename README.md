@@ -34,12 +34,14 @@ so the bitstream runs at 500 kHz, and every phase edge follows a rising CLK edge
 
 The state of each row of the specification is given in the following table. Every figure is
 the worst over its corners and mismatch samples in the `signoff run` of `.ci/run` on a clean
-clone, and says where it comes from. The converter is simulated on its leaf schematics
-(transistors with junction areas and estimated wire loads) and the hand-written levels above
-them, except the bridge core, which is drawn: the conversion and the switch row simulate its
-extracted netlist, with the fingers of each switch and the folds of each resistor merged
-(Design failures, section 1.21), and 'extracted core' marks those figures. Rows that are not
-met stand in `signoff/pending`.
+clone of the present code, and says where it comes from. The converter is simulated on its leaf
+schematics (transistors with junction areas and estimated wire loads) and the hand-written
+levels above them, except the bridge core, which is drawn: every bench that contains it
+simulates its extracted netlist, with the fingers of each switch and the folds of each resistor
+merged (Design failures, section 1.21), and 'extracted core' marks those figures. 'Model' marks
+figures of the real-number model, whose parameters come from block simulations of the extracted
+core with the ota1 and bias schematics (doc/model.rst). Rows that are not met stand in
+`signoff/pending`.
 
 | Row | Limit | Figure | Bench, corners |
 |-----|-------|--------|----------------|
@@ -54,39 +56,50 @@ met stand in `signoff/pending`.
 | ota2 integrator phase margin | 45 deg min | 77.5 deg, schematic | ota2_loop, five corners |
 | DAC switch on-resistance | 2 % of a unit max | 0.2792 %, extracted core (0.2793 % in the core's own configuration) | switch_ron, slow_cold |
 | Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
-| Model agreement | 0.2 % FS | not built yet (model) | |
-| Resolution, 10 ms conversion | 5 mK max | not built yet | |
-| Error after the one-point trim | 2.0 C max | not built yet (model) | |
+| Model agreement | 0.2 % FS | 0.0305 % FS at fast_cold and fast_hot, model against extracted core (0.0732 % FS in mismatch sample 1, which the row does not hold) | conversion, five corners |
+| Resolution, 10 ms conversion | 5 mK max | 2.83 mK, model with the .noise density of the extracted core and the ota1 schematic, an estimate from .noise (2.43 mK from the density alone) | resolution, typ |
+| Error after the one-point trim | 2.0 C max | 0.086 C at slow_cold, model | model, five corners |
+| Error after the one-point trim, 20 samples | 2.0 C max | 0.553 C (sample 10), model | model, typ |
+| Untrimmed spread (printed) | none | 3.31 C at slow_cold, model | model, five corners |
+| Stretch: error after trim, resolution | 1.0 C, 2 mK | 0.086 C met, 2.83 mK missed | model, resolution |
 | Power at typical, logic included | 80 uW max | not met yet: 46.5 uW for the transistor circuit alone (extracted core), the logic's share waits for its routed netlist | conversion, typ |
 | Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
 
-The design's own rows hold as follows in the same run, on the schematics, and for the three
-rows of the conversion with the core extracted. The SC phase gap
-is 1.42 ns and the DAC break-before-make gap 0.92 ns, both least at fast_cold and still 1.41
-and 0.96 ns with twice the estimated wire load. The sequencer bench and the reset test of the
-whole logic find no failure and no unknown output. With RST_N low, ota1's output common mode is
-5.9 mV from its target and its pair and tail keep 175 mV of saturation at slow_cold. The SC
-step error is 0.49 % and the passive-sum weight error 0.62 %, both now held at every corner,
-and the comparator resolves 1 mV in 2.1 ns with no wrong decision. The largest swing of V1
-from VCM1 is 190.1 mV (slow_cold, limit 300 mV; 201.3 mV in mismatch sample 2, which the row
-does not hold), the least margin from the latch output's last change to the first flip-flop's
-sampling edge is 486.7 ns (slow_cold, limit 100 ns), and no conversion took a step back after
-the logic had advanced.
+The design's own rows hold as follows in the same run, on the schematics, and for the rows of
+the conversion, the start-up and the model with the core extracted. The SC phase gap is 1.42 ns
+and the DAC break-before-make gap 0.92 ns, both least at fast_cold and still 1.41 and 0.96 ns
+with twice the estimated wire load. The sequencer bench and the reset test of the whole logic
+find no failure and no unknown output. With RST_N low, ota1's output common mode is 5.9 mV
+from its target and its pair and tail keep 175 mV of saturation at slow_cold. The SC step error
+is 0.49 % and the passive-sum weight error 0.62 %, and the comparator resolves 1 mV in 2.1 ns
+with no wrong decision. The largest swing of V1 from VCM1 is 195.5 mV (slow_cold, limit
+300 mV; 209.5 mV in mismatch sample 2, which the row does not hold), the least margin from the
+latch output's last change to the first flip-flop's sampling edge is 486.8 ns (slow_cold, limit
+100 ns), no conversion took a step back after the logic had advanced, and every bridged logic
+output stood at its reset level at reset release.
 
-The drawn core (doc/bridge_core_layout.png) passes the kit's DRC with no error and matches its
-schematic in LVS, with 72,433 um2 and 6.5 pF of extracted wiring. At six crossed corners the
-block benches meet every row of their own configuration (Crossed corners, section 3).
+The start-up bench runs the conversion's deck from the supply ramp to the 20th bit at twelve
+points between the locked corners (1.10, 1.16 and 1.30 V at -30, 0, 60 and 110 C, typical
+process). At every point the bits started with at least 4 ones and 4 zeros, no bridged output
+left its reset level, and V1 swung at most 141.3 mV (1.30 V, -30 C). At typical the model's
+characteristic is a cubic in ln x with a largest fit error of 0.0046 C, the committed
+coefficients read within 0.0001 C of the run's own fit, and the trim-method cases give 0.066 C
+(code 0), 0.121 C (code 7), 0.049 C (Rp/Ru +2 %, where the search picks code 3) and 0.006 C
+(Rp/Ru -2 %) after the trim. The resolution bench's 1 s record reads 16.4 % above the rms
+that the .noise density gives through the sinc2 response, inside its 20 %.
 
-One conversion (596.5 us of circuit time) on the extracted core took 1110 to 1205 CPU seconds,
-1180 s at typ, in the run of `.ci/run` on a clean clone, over the budget of 15 CPU minutes
-(900 s) at every corner and over the aim of 10. The price is the step control that follows the
+One conversion (596.5 us of circuit time) on the extracted core took 1209 to 1341 CPU seconds
+(83,470 to 91,359 time points) in that run, over the budget of 15 CPU minutes (900 s) and of
+60,000 time points, and the whole `.ci/run` took 199.1 CPU minutes and 27.9 minutes of wall time
+on 8 cores, over the budget of 120 CPU minutes. Both misses stand in `signoff/pending`
+(`conversion_cpu` and `ci_cpu`). The price of a conversion is the step control that follows the
 comparator's regeneration, without which runs stopped (Design failures, section 1.16), and
-about 17 % more for the drawn core's netlist than for its schematic (902 to 1160 CPU s in the
-earlier runs on the schematic core). The miss stands in `signoff/pending` as
-`conversion_cpu`. That run took 1346 s of wall time on 8 cores, with all seven conversions side
-by side. A second such run, of the commit that followed (the crossed corners' switch row on the
-extracted core and the open list), gave the same figures with 1110 to 1231 CPU s per conversion
-and 1369 s of wall time. Conversion runs, section 1, lists every run.
+about 17 % more for the drawn core's netlist than for its schematic. Conversion runs, section
+1, lists every run.
+
+The conversion deck starts ngspice with glibc's malloc perturbation set, because d_cosim
+compares each logic output with event memory that it never clears, so an output could fail to
+reach the circuit depending on the heap's history (Design failures, section 1.23).
 
 ## 2 Set-up
 
@@ -95,7 +108,8 @@ Magic, netgen, KLayout with its Python module, tclsh with tcllib, and `signoff`,
 command of this flow. Two commands build and check everything:
 
 ```
-make            # one conversion at typical: trim code, DC balance, converted value, error
+make            # one conversion at typical: trim code, DC balance, converted value, error,
+                # the model's value and the temperature that the result reads
 make check      # netlists, tests, signoff run on every configuration, then the open items
 ```
 
@@ -105,7 +119,9 @@ make check      # netlists, tests, signoff run on every configuration, then the 
 runs document under doc/. `make layout` draws the bridge core into build/layout and writes the
 netlist that the converter simulates (layout/reduce_core.py on Magic's extraction),
 `make layout-png` writes its picture in doc/, and `make crossed` runs the block benches at the
-crossed corners one at a time (Crossed corners, section 2).
+crossed corners one at a time (Crossed corners, section 2). `make model` builds the
+real-number model, and `make characteristic` runs the model bench at typical and writes the
+characteristic in model/characteristic.txt again from its results (doc/model.rst, section 3).
 
 `.ci/run` installs the Debian packages the scripts use and runs `make check`.
 
@@ -146,9 +162,10 @@ The project's files are arranged as in the following table.
 | xschem/   | leaf schematics: bridge_core, ota1, ota2, tgate, comparator, bias, phase_gen, fir_dac |
 | spice/    | hand-written levels above the leaves: sc_integrator, modulator |
 | rtl/      | sequencer, decimator, their top and its d_cosim wrapper, and their benches in SystemVerilog |
-| benches/  | ngspice decks and the conversion bench |
-| tcl/      | loop model, logic bench and the measurements the benches use |
+| benches/  | ngspice decks and the command benches: conversion, start-up, model and resolution |
+| model/    | real-number model of the modulator, its bench around the product's logic, and the generated characteristic |
+| tcl/      | loop model, block simulations, model runs and fit, noise, logic bench and the measurements the benches use |
 | tests/    | tests of the measurements and the model, test inputs, planted faults |
 | layout/   | Magic script of the bridge core, its GDS post-processing and the reducer of its extracted netlist |
 | signoff/  | sign-off configurations, locked limits and the open list |
-| doc/      | design review, design failures, conversion runs, crossed corners, core layout picture |
+| doc/      | design review, design failures, conversion runs, crossed corners, model, core layout picture |
