@@ -21,16 +21,18 @@ CORNER       ?= typ
 
 all: conversion
 
-conversion: netlists rtl model layout
+conversion: netlists rtl model layout flow
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # The same conversion with the reference numerical settings (reltol 1e-4,
 # gear), which take about three times as long; Conversion runs, section 2.
-conversion-reference: netlists rtl model layout
+conversion-reference: netlists rtl model layout flow
 	@mkdir -p $(BUILD)/reference
-	sed -e 's/^minutes = 30$$/minutes = 150/' \
+	sed -e 's/^minutes = 52$$/minutes = 150/' \
 	    -e 's#^command = "tclsh benches/conversion.tcl"$$#command = "tclsh benches/conversion.tcl --reference"#' \
 	    $(CONFIG) > $(BUILD)/reference/reference.toml
+	@grep -q '^minutes = 150$$' $(BUILD)/reference/reference.toml && grep -q -- '--reference"$$' $(BUILD)/reference/reference.toml \
+	    || { echo "the conversion bench's time-out or command in $(CONFIG) no longer matches this target"; exit 1; }
 	set -o pipefail; signoff sim $(BUILD)/reference/reference.toml conversion --corner $(CORNER) --samples 0 \
 	    | tee $(BUILD)/reference/$(CORNER).log
 
@@ -50,17 +52,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Logic for ngspice d_cosim
 # ----------------------------------------------------------------------------
 
+LOGIC_SOURCES := rtl/solidbridge_logic.sv rtl/reset_sync.sv rtl/sequencer.sv rtl/decimator.sv
+
 rtl: $(BUILD)/rtl/logic_cosim.vvp
 
-$(BUILD)/rtl/logic_cosim.vvp: rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
+$(BUILD)/rtl/logic_cosim.vvp: rtl/logic_cosim.sv $(LOGIC_SOURCES)
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -s logic_cosim -o $@ rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
+	iverilog -g2012 -s logic_cosim -o $@ rtl/logic_cosim.sv $(LOGIC_SOURCES)
 
 # ----------------------------------------------------------------------------
 # Real-number model, clocked by the product's logic
 # ----------------------------------------------------------------------------
 
-MODEL_SOURCES := model/model_bench.sv model/modulator_model.sv rtl/solidbridge_logic.sv rtl/sequencer.sv rtl/decimator.sv
+MODEL_SOURCES := model/model_bench.sv model/modulator_model.sv $(LOGIC_SOURCES)
 
 model: $(BUILD)/model/model.vvp
 
@@ -134,13 +138,61 @@ crossed: netlists layout
 	done; done; exit $$status
 
 # ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# The stock OpenROAD flow on LOGIC_SOURCES. The CPU time of the whole run,
+# all of its processes, is kept beside it.
+
+FLOW_WORK     := $(BUILD)/flow
+FLOW_RESULTS  := $(FLOW_WORK)/results/ihp-sg13g2/solidbridge_logic/base
+FLOW_THREADS  := 1
+
+.PHONY: flow
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC_SOURCES) $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	/usr/bin/time -f 'user_s %U\nsystem_s %S\nelapsed_s %e' -o $(FLOW_WORK)/flow_time.txt \
+	    $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS) LOGIC_SOURCES="$(LOGIC_SOURCES)" \
+	    finish > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { rm -f $@; tail -n 30 $(FLOW_WORK)/flow.log; echo "flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	@cat $(FLOW_WORK)/flow_time.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# Drawn from the benches' tables in a signoff run folder, by default that of
+# the last `make check`. matplotlib goes into a venv of its own, because
+# nothing else in the project needs it.
+
+RUN           ?= $(BUILD)/signoff/solidbridge
+CURVES_VENV   := $(BUILD)/curves-venv
+CURVES_PYTHON := $(CURVES_VENV)/bin/python
+
+.PHONY: curves curves-venv
+
+curves-venv: $(CURVES_VENV)/ready
+
+$(CURVES_VENV)/ready:
+	rm -rf $(CURVES_VENV)
+	python3 -m venv $(CURVES_VENV)
+	$(CURVES_PYTHON) -m pip install --quiet 'matplotlib==3.11.2'
+	touch $@
+
+curves: doc/curves.py curves-venv
+	$(CURVES_PYTHON) doc/curves.py $(RUN) doc/curves
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlists rtl model
+test: netlists rtl model flow curves-venv
 	@failed=0; for t in $(TESTS); do tclsh $$t || failed=1; done; exit $$failed
 
-check: netlists rtl model layout test
+check: netlists rtl model layout flow test
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

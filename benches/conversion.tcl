@@ -7,6 +7,7 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl blocks.tcl]
 source [file join $root tcl model.tcl]
 source [file join $root tcl startup.tcl]
+source [file join $root tcl logic_power.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -20,13 +21,21 @@ set clock_period  0.5e-6
 set cycle         2e-6
 set ramp          10e-6
 
-# RST_N rises 100 ns after a CLK rising edge, clear of the flip-flops' recovery
-# window, as a synchronised reset would. The first CLK rise after it starts
-# phase 1; the first shift follows three periods later and the decimator
-# takes that bit one period after it, so DVALID comes SETTLE + 2 LEN bit
-# cycles after the fourth period.
+# Liberty of the logic at each process, for its power
+set logic_libraries {
+    tt typ_1p20V_25C
+    ss slow_1p08V_125C
+    ff fast_1p32V_m40C
+}
+
+# RST_N rises 100 ns after a CLK rising edge, and the analog resets open with
+# it. The logic leaves reset through its two-flip-flop synchronizer on the
+# second CLK rise after RST_N, so its first active edge is the third rise,
+# 1.4 us after RST_N. The first shift follows three periods later and the
+# decimator takes that bit one period after it, so DVALID comes
+# SETTLE + 2 LEN bit cycles after the fourth period from that edge.
 set reset_release 20.1e-6
-set first_edge    20.5e-6
+set first_edge    21.5e-6
 set first_valid   [expr {$first_edge + 4 * $clock_period * ($settle_cycles + 2 * $length)}]
 
 # Numerical settings of the transient (conversion_deck.tcl); --reference
@@ -49,6 +58,7 @@ set netlist [measure::setting NETLIST]
 set corner  [measure::setting CORNER]
 set vdd     [measure::number vdd [measure::setting VDD]]
 set temp    [measure::number temp [measure::setting TEMP]]
+set process [measure::setting PROCESS]
 set ibias   [measure::number ibias [measure::setting IBIAS]]
 
 # ----------------------------------------------------------------------------
@@ -210,6 +220,22 @@ if {$window != $dout} {
 set rows [measure::read_wrdata [file join $dir supply.txt] 2]
 set window_start [expr {$dvalid - 2 * $length * $cycle}]
 set power [measure::average_power_uw $rows $vdd $window_start $dvalid]
+
+# d_cosim draws no supply current, so the logic's power comes from OpenSTA on
+# the routed netlist of make flow, with the activity of the bits that this
+# conversion took, over the same window. The gate-level run must give the
+# same DOUT.
+if {![dict exists $logic_libraries $process]} {
+    error "no logic Liberty for process '$process'"
+}
+set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+    sg13g2_stdcell_[dict get $logic_libraries $process].lib]
+set logic [logic_power::estimate [file join $root build flow] $liberty $taken $length \
+    [file join $dir logic_power]]
+if {[dict get $logic dout] != $dout} {
+    error "the routed logic's DOUT [dict get $logic dout] differs from the conversion's $dout"
+}
+set power_logic [dict get $logic power_uw]
 set swing [measure::swing [result $output v1p_high] [result $output v1p_low] \
     [result $output v1m_high] [result $output v1m_low] [result $output vcm1]]
 set vcm1_excursion [expr {[result $output vcm1_high] - [result $output vcm1_low]}]
@@ -235,7 +261,10 @@ puts [format "mu_model = %.5f" [measure::density $model_dout $length]]
 puts [format "model_gap_pct_fs = %.4f" [measure::error_pct_fs $density [measure::density $model_dout $length]]]
 puts [format "temperature_c = %.2f" [model::temperature $characteristic $density]]
 puts [format "first_valid_us = %.3f" [expr {1e6 * $dvalid}]]
+puts [format "power_uw = %.2f" [expr {$power + $power_logic}]]
 puts [format "power_analog_uw = %.2f" $power]
+puts [format "power_logic_uw = %.2f" $power_logic]
+puts "power sources: analog from the ngspice supply current of the transistor circuit; logic from OpenSTA report_power on the routed netlist at [file tail $liberty], activity from the [dict get $logic activity]"
 puts [format "v1_swing_mv = %.1f" [expr {1000.0 * $swing}]]
 puts [format "vcm1_excursion_mv = %.1f" [expr {1000.0 * $vcm1_excursion}]]
 puts [format "latch_margin_ns = %.1f" [expr {1e9 * $latch}]]

@@ -194,7 +194,7 @@ Xmod vdd 0 rst_n ibias trim0 trim1 trim2 e0_n e1_n e3_n ev_n
 + b1 b2 b3 b4 b1b b2b b3b b4b decision v1p v1m v2 modulator
 [logic_lines]
 [step_probes]
-.save v(v1p) v(v1m) v(xmod.vcm1) i(vsupply)
+.save v(v1p) v(v1m) v(xmod.vcm1) v(decision) i(vsupply)
 .tran 10n $stop 0 100n
 
 .control
@@ -232,6 +232,9 @@ proc swing_measures {stop} {
 proc conversion_deck {code options} {
     set control "[swing_measures $::first_valid]let supply_current = -i(vsupply)
 wrdata $::dir/supply.txt supply_current
+set wr_singlescale
+wrdata $::dir/waveform.txt v(v1p) v(v1m) v(decision)
+unset wr_singlescale
 [event_control]"
     return [transient_deck $code $options [expr {$::first_valid + 1e-6}] $control]
 }

@@ -120,6 +120,15 @@ proc trim_errors {logs} {
 }
 
 lassign [trim_errors $nominal_logs] trim_error spread offset
+
+# Signed errors after and before the trim, for the datasheet's curves
+set handle [open [file join $dir errors.txt] w]
+foreach temperature $temperatures value $nominal_logs {
+    puts $handle [format "%g %.6f %.6f" $temperature \
+        [expr {[model::polynomial $coefficients [expr {$value + $offset}]] - $temperature}] \
+        [expr {[model::polynomial $coefficients $value] - $temperature}]]
+}
+close $handle
 set model_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
 # ----------------------------------------------------------------------------

@@ -190,6 +190,14 @@ if {abs($op_ocm_mv) > 100.0} {
 set raw [noise::read_raw [file join $dir noise.raw]]
 set frequencies [noise::column $raw frequency]
 set input [noise::column $raw inoise_spectrum]
+
+# Input-referred density in V/sqrt(Hz), for the datasheet's curves
+set handle [open [file join $dir density.txt] w]
+foreach frequency $frequencies density $input {
+    puts $handle [format "%.6g %.6g" $frequency [expr {sqrt($density)}]]
+}
+close $handle
+
 set kinds [noise::core_devices $netlist]
 set groups [noise::group_densities $raw [list noise::device_group $kinds]]
 foreach group {ota1 rsil rhigh switches bias c1 other} {

@@ -13,6 +13,8 @@ set options [dict get $option_sets chosen]
 # ----------------------------------------------------------------------------
 # Ramp, reset release, clock and numerical settings are those of the
 # conversion bench, so that the deck is the conversion's up to its stop time.
+# The logic's first active edge is the third CLK rise after RST_N, through
+# its reset synchronizer.
 # The trim search at 27 C picks code 4 at the typical process, and the bench
 # runs only there.
 
@@ -23,7 +25,7 @@ set clock_period  0.5e-6
 set cycle         2e-6
 set ramp          10e-6
 set reset_release 20.1e-6
-set first_edge    20.5e-6
+set first_edge    21.5e-6
 set first_bit     [expr {$first_edge + 4 * $clock_period}]
 set stop          [expr {$first_bit + ($bits - 1) * $cycle + $clock_period}]
 

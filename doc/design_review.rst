@@ -86,7 +86,10 @@ listed in the following table.
      - The conversion bench's power leaves out the decimator, which runs under d_cosim.
      - low
      - power_uw adds the decimator's power from OpenSTA with the bitstream's activity.
-     - power row (pending until the decimator's part is in the figure).
+     - The conversion bench's power_uw, the sum of power_analog_uw (ngspice) and
+       power_logic_uw (OpenSTA on the routed netlist of ``make flow``, with the activity of a
+       gate-level run of the conversion's own bits, whose DOUT must equal the conversion's);
+       power row at typical.
    * - S1
      - A change of LEN in mid-window restarted the count but not the integrators, so the
        second output after the change mixed windows of 164 and 64 cycles and was arbitrary.
@@ -171,7 +174,12 @@ The findings are listed in the following table.
        phase ring with no hot bit or two, which never recovers until the next reset.
      - medium
      - A two-flip-flop reset synchronizer for the logic and a self-correcting phase ring.
-     - Not built yet (listed in the open items).
+     - The sequencer bench (row sequencer_bench): RST_N released 0, 0.1, 1, 100 and 250 ns
+       after a CLK rise, each time released on the second CLK rise after RST_N, and every one
+       of the twelve ring states that are not one hot forced once, each back to one hot
+       phase within four periods and then in order. The flow bench times recovery and
+       removal from the synchronized reset to every other flip-flop (166 checks each) at the
+       slow and fast corners.
    * - L2
      - The schematic's Rp and Rs lacked the fold heads of their layout, so the schematic's
        balance (mu_dc 0.5246 at typ) differed from the extracted core's (0.5290).
@@ -185,9 +193,9 @@ The findings are listed in the following table.
        value, and it printed no temperature.
      - low
      - The conversion bench prints the temperature that DOUT reads through the
-       characteristic, and its model row.
-     - The conversion bench prints temperature_c and model_gap_pct_fs. The power row still
-       prints no figure, so ``make`` still exits non-zero (listed in the open items).
+       characteristic, its model row and its power with the logic's share.
+     - ``make`` on a fresh clone, which exits 0 with every row of the conversion bench
+       printed; the README shows its output.
    * - L4
      - At points between the locked corners the conversion stopped with a timestep too
        small, during the supply ramp and around reset release, and whether it stopped hung on
@@ -239,4 +247,8 @@ The findings are listed in the following table.
        counts from the first CLK rise fails.
      - low
      - The benches count from the synchronized release, and the datasheet gives both counts.
-     - Not built yet, with the synchronizer (listed in the open items).
+     - The sequencer bench checks the first DVALID at t1 + 4 T (32 + 2 LEN) from the first
+       CLK rise after the synchronized release, 597.5 us for RST_N at 20.1 us and LEN 128.
+       The conversion and start-up benches count from the same edge, and the conversion bench
+       fails when DVALID comes more than half a CLK period off. The datasheet, section 4,
+       gives both counts.

@@ -366,3 +366,36 @@ merges the extracted folds. With them the balance of the conversion bench's trim
 alone through ``signoff sim`` with and without ``--schematic``, is 0.52895 on both netlists at
 typical (trim code 4) and 0.17567 on both at slow_cold (trim code 6), so they agree within
 0.001 % FS. The core still passes LVS against the changed schematic.
+
+1.25 Logic flow over its CPU budget
+-----------------------------------
+
+The first run of the stock flow on the synchronizer, sequencer and decimator, with the platform's
+tracks and ABC's speed script on one thread, took 666 CPU s, and 698 s on two threads, against
+the 10 CPU minutes of the flow's budget. Pin access ran twice (global and detailed routing) and
+took 544 CPU s with the platform's tracks against 74 s with tracks of 0.48 um (x) and 0.42 um
+(y) on Metal1 to Metal5, which miss none of the cells' pins. ABC's speed script also left 1,758
+cells for a 500 ns clock. The flow now maps for area (ABC_AREA, 1,446 cells), places at a
+density of 0.45 and makes its own tracks, and took 300 to 388 CPU s with no violation. Two
+smaller traps were met on the way: the route report holds the antenna count once for each
+check, so the flow bench takes the last one, after the final repair, and the clock tree's dummy
+load cells drive no net, so only connected drivers must carry parasitics.
+
+1.26 Logic power over its budget
+--------------------------------
+
+The first routed logic drew 32.5 uW at typical with the activity of a conversion's bitstream,
+against the 4 uW of the power budget (solidbridge architecture, section 7), and with the 46.5
+uW of the transistor circuit the total stood 1 uW below the power row's 80 uW. Of the 168
+flip-flops, 152 belong to the decimator, which moves only on the CLK edge that STROBE opens,
+one in four. Synthesis had turned that enable into a multiplexer in front of flip-flops clocked
+at 2 MHz, whose clock pins and tree drew 31 uW. The decimator's clock is now gated by a latch
+that holds STROBE while CLK is high and an AND gate, so its registers see 500 kHz, and the
+routed logic draws 13.6 uW in a run with a seeded bitstream of density 0.52 (6.0 uW in the
+clock tree, 6.7 uW in the registers). That is still above the 4 uW of the budget, which was
+set before the kit's flip-flops were known, and the power row holds the total. The decimator's
+own bench checks the gated version against its window model at every length, and the flow times
+the gate (a gated-clock group in the setup and hold reports). That bench had held RST_N low from
+its first instant, which a simulator applies only at a clock edge, and the gated clock has none
+until STROBE rises, so its first check of the cleared outputs failed; the bench now asserts
+RST_N with an edge, as the logic's own reset test does.

@@ -50,13 +50,27 @@ module decimator (
     assign difference     = sum2 - (comb1 << 1) + comb2;
 
     // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+    // Every register below moves only on an edge with EN high, one CLK period
+    // in four, so its clock is gated rather than its data: clocked every
+    // period, its flip-flops would draw most of the logic's power. EN passes
+    // the latch while CLK is low, so the gated clock has no glitch.
+    logic enable_held;
+    logic gated_clock;
+
+    always_latch
+        if (!CLK) enable_held <= EN;
+
+    assign gated_clock = CLK & enable_held;
+
+    // ------------------------------------------------------------------------
     // Settle, integrate, comb
     // ------------------------------------------------------------------------
-    // Only edges with EN high count, so every step below is one bitstream
-    // cycle. A change of LEN drops that cycle's bit and restarts the window,
-    // so the first flagged result after it covers 2R bits of the new length
-    // only.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    // Every step below is one bitstream cycle. A change of LEN drops that
+    // cycle's bit and restarts the window, so the first flagged result after
+    // it covers 2R bits of the new length only.
+    always_ff @(posedge gated_clock or negedge RST_N) begin
         if (!RST_N) begin
             settle_count <= '0;
             length       <= '0;
@@ -68,7 +82,7 @@ module decimator (
             comb2        <= '0;
             result       <= '0;
             DVALID       <= 1'b0;
-        end else if (EN) begin
+        end else begin
             DVALID <= 1'b0;
 
             if (!settled) begin

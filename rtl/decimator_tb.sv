@@ -11,7 +11,7 @@ module decimator_tb;
     localparam int HISTORY = 8192;
 
     logic        clk    = 1'b0;
-    logic        rst_n  = 1'b0;
+    logic        rst_n  = 1'b1;
     logic        en     = 1'b0;
     logic [11:0] len    = 12'd2;
     logic        bs     = 1'b0;

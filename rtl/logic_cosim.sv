@@ -6,8 +6,8 @@
 // root with
 //
 //   iverilog -g2012 -s logic_cosim -o build/rtl/logic_cosim.vvp \
-//       rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/sequencer.sv \
-//       rtl/decimator.sv
+//       rtl/logic_cosim.sv rtl/solidbridge_logic.sv rtl/reset_sync.sv \
+//       rtl/sequencer.sv rtl/decimator.sv
 //
 // d_cosim maps bits by position, and a deck lists its nodes most significant
 // bit first on both sides.

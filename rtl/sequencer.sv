@@ -20,9 +20,14 @@ module sequencer (
     // Next state
     // ------------------------------------------------------------------------
     logic       shift;
+    logic       restart;
     logic [4:1] taps_shifted;
 
+    // Phase 0 starts only when phases 0 to 2 are all inactive, so a ring with
+    // no hot bit or with several shifts them out and holds one hot phase
+    // again within four periods.
     assign shift        = !PHASE_N[3];
+    assign restart      = &PHASE_N[2:0];
     assign taps_shifted = {TAP[3:1], DECISION};
 
     // ------------------------------------------------------------------------
@@ -39,7 +44,7 @@ module sequencer (
             TAP_N   <= 4'b1010;
             STROBE  <= 1'b0;
         end else begin
-            PHASE_N <= {PHASE_N[2:0], PHASE_N[3]};
+            PHASE_N <= {PHASE_N[2:0], !restart};
             EVAL_N  <= PHASE_N[1] & PHASE_N[2];
             STROBE  <= shift;
 

@@ -4,12 +4,13 @@
 
 `timescale 1ns / 1ps
 
-// With RST_N released between clock edges and t1 the first CLK rising edge
-// after the release, the first shift edge is t1 + 3 T, the first strobe edge
-// (the first edge on which the decimator sees STROBE high) is t1 + 4 T, and
-// the first DVALID rises on strobe edge SETTLE + 2 LEN, at
-// t1 + 4 T (SETTLE + 2 LEN). For LEN 128, t1 = 20.5 us and T = 0.5 us that
-// is strobe edge 288 at 596.5 us.
+// RST_N releases the logic through two flip-flops on CLK. With t1 the first
+// CLK rising edge after the synchronized release (the third rise after RST_N,
+// or the fourth when RST_N rises with a CLK edge), the first shift edge is
+// t1 + 3 T, the first strobe edge (the first edge on which the decimator sees
+// STROBE high) is t1 + 4 T, and the first DVALID rises on strobe edge
+// SETTLE + 2 LEN, at t1 + 4 T (SETTLE + 2 LEN). For LEN 128, RST_N at 20.1 us,
+// t1 = 21.5 us and T = 0.5 us that is strobe edge 288 at 597.5 us.
 
 module sequencer_tb;
 
@@ -87,9 +88,13 @@ module sequencer_tb;
     endfunction
 
     // The bit that strobe n feeds the decimator is the decision taken at
-    // shift n, one clock earlier.
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // shift n, one clock earlier. The reference follows the synchronized
+    // reset, whose own timing is checked against RST_N below.
+    logic released;
+    assign released = dut.reset_n;
+
+    always @(posedge clk or negedge released) begin
+        if (!released) begin
             phase        = 0;
             edges        = 0;
             shifts       = 0;
@@ -157,7 +162,9 @@ module sequencer_tb;
     int         tap_rises [4:1];
     int         tap_falls [4:1];
 
-    always @(posedge clk) begin
+    logic checking = 1'b1;
+
+    always @(posedge clk) if (checking) begin
         logic [3:0] active;
         logic       phase_23;
         #1;
@@ -174,7 +181,7 @@ module sequencer_tb;
         check(dvalid === model_valid, "DVALID");
         check(dout === model_dout, "DOUT is the weighted window");
 
-        if (rst_n && shift_edge)
+        if (released && shift_edge)
             for (int i = 1; i <= 4; i++) begin
                 if (!last_tap[i] && tap[i]) tap_rises[i]++;
                 if (last_tap[i] && !tap[i]) tap_falls[i]++;
@@ -183,6 +190,9 @@ module sequencer_tb;
         last_bs  = bs;
     end
 
+    // the reset presets BS without an edge
+    always @(negedge released) last_bs = 1'b1;
+
     // outputs move only with a rising clock edge or the reset
     realtime clock_rise = -1;
     realtime reset_fall = -1;
@@ -190,6 +200,17 @@ module sequencer_tb;
 
     always @(posedge clk) clock_rise = $realtime;
     always @(negedge rst_n) reset_fall = $realtime;
+
+    // rising CLK edges from RST_N's rise (an edge at the same instant counts)
+    // to the synchronized release
+    realtime reset_rise = -1;
+    int      rises_to_release;
+
+    always @(posedge rst_n) begin
+        reset_rise       = $realtime;
+        rises_to_release = 0;
+    end
+    always @(posedge clk) if (rst_n && !released) rises_to_release++;
 
     always @(phase_n or eval_n or tap or tap_n or bs or strobe or dout or dvalid)
         if (watching)
@@ -203,23 +224,25 @@ module sequencer_tb;
     realtime first_strobe_fall;
     realtime first_valid;
 
-    always @(posedge clk) if (rst_n && t1 < 0) t1 = $realtime;
-    always @(tap) if (rst_n && first_shift < 0) first_shift = $realtime;
-    always @(posedge strobe) if (rst_n && first_strobe_rise < 0) first_strobe_rise = $realtime;
-    always @(negedge strobe) if (rst_n && first_strobe_fall < 0) first_strobe_fall = $realtime;
-    always @(posedge dvalid) if (rst_n && first_valid < 0) first_valid = $realtime;
+    always @(posedge clk) if (released && t1 < 0) t1 = $realtime;
+    always @(tap) if (released && first_shift < 0) first_shift = $realtime;
+    always @(posedge strobe) if (released && first_strobe_rise < 0) first_strobe_rise = $realtime;
+    always @(negedge strobe) if (released && first_strobe_fall < 0) first_strobe_fall = $realtime;
+    always @(posedge dvalid) if (released && first_valid < 0) first_valid = $realtime;
 
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
-    // Releases the reset 100 ns after a rising edge and runs until the given
-    // number of results has been flagged, then checks the first events.
-    task automatic release_reset(input int wanted);
+    // Releases the reset the given time after a rising edge and runs until
+    // the given number of results has been flagged, then checks the first
+    // events. The synchronized release must come on the second rising edge
+    // after RST_N; a release at a rising edge itself may also take the third.
+    task automatic release_reset(input int wanted, input realtime offset);
         realtime t;
         int limit;
 
         @(posedge clk);
-        #(PERIOD / 5);
+        #(offset);
         t1                = -1;
         first_shift       = -1;
         first_strobe_rise = -1;
@@ -235,6 +258,10 @@ module sequencer_tb;
                 break;
         end
         check(results >= wanted, "enough results");
+        check(rises_to_release == 2 || (offset == 0 && rises_to_release == 3),
+              "synchronized release on the second CLK rise after RST_N");
+        if (rises_to_release != 2)
+            $display("  offset %0.1f ns: release on rise %0d after RST_N", offset, rises_to_release);
 
         t = t1 + 4 * PERIOD * (SETTLE + 2 * len);
         check(first_shift == t1 + 3 * PERIOD, "first shift at t1 + 3 T");
@@ -244,6 +271,40 @@ module sequencer_tb;
         if (first_valid != t)
             $display("  LEN %0d: t1 %0t, first DVALID %0t, expected %0t", len, t1, first_valid, t);
     endtask
+
+    logic [3:0] forced_state;
+
+    // Forces one ring state between edges and counts rising edges until one
+    // phase is hot, then follows four more edges in order.
+    task automatic ring_state(input logic [3:0] state);
+        int rises = 0;
+        logic [3:0] active;
+
+        @(negedge clk);
+        forced_state = state;
+        force dut.timing.PHASE_N = forced_state;
+        #1;
+        release dut.timing.PHASE_N;
+        do begin
+            @(posedge clk);
+            #1;
+            rises++;
+            active = ~phase_n;
+        end while ($countones(active) != 1 && rises < 8);
+        check(rises <= 4, "ring holds one hot phase within four periods");
+        if (rises > 4)
+            $display("  PHASE_N %b: %0d periods to one hot phase", state, rises);
+        repeat (4) begin
+            logic [3:0] last = active;
+            @(posedge clk);
+            #1;
+            active = ~phase_n;
+            check(active === {last[2:0], last[3]}, "ring in order after recovery");
+        end
+    endtask
+
+    realtime offsets [4] = '{0.0, 0.1, 1.0, PERIOD / 2};
+    int      illegal_states = 0;
 
     initial begin
         $timeformat(-9, 1, " ns", 1);
@@ -260,11 +321,12 @@ module sequencer_tb;
             @(posedge clk);
         check_preset("with the clock running");
 
-        // LEN 128 from t1 = 20.5 us
+        // LEN 128 with RST_N at 20.1 us, t1 = 21.5 us
         len = 12'd128;
-        release_reset(4);
-        check(t1 == 20500, "t1 at 20.5 us");
-        check(first_valid == 596500, "first DVALID at 596.5 us for LEN 128");
+        release_reset(4, PERIOD / 5);
+        check(reset_rise == 20100, "RST_N at 20.1 us");
+        check(t1 == 21500, "t1 at 21.5 us");
+        check(first_valid == 597500, "first DVALID at 597.5 us for LEN 128");
 
         // reset in mid-run while DVALID is high, clock running
         @(posedge dvalid);
@@ -275,7 +337,7 @@ module sequencer_tb;
         check_preset("in mid-run");
         repeat (3) @(negedge clk);
         len = 12'd2;
-        release_reset(20);
+        release_reset(20, PERIOD / 5);
 
         // reset in mid-run with the clock stopped
         repeat (7) @(negedge clk);
@@ -289,11 +351,31 @@ module sequencer_tb;
         len = 12'd5;
         running = 1'b1;
         repeat (5) @(posedge clk);
-        release_reset(12);
+        release_reset(12, PERIOD / 5);
+
+        // RST_N at and near a rising edge and in mid-period
+        foreach (offsets[i]) begin
+            @(negedge clk);
+            rst_n = 1'b0;
+            #1;
+            check_preset("before an offset release");
+            len = 12'd3;
+            release_reset(6, offsets[i]);
+        end
 
         // every tap both ways
         for (int i = 1; i <= 4; i++)
             check(tap_rises[i] > 0 && tap_falls[i] > 0, "every tap moves both ways");
+
+        // every state of the ring that is not one hot, once each
+        checking = 1'b0;
+        watching = 1'b0;
+        for (int state = 0; state < 16; state++)
+            if ($countones(4'(state)) != 3) begin
+                ring_state(4'(state));
+                illegal_states++;
+            end
+        check(illegal_states == 12, "twelve illegal ring states forced");
 
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;

@@ -1,5 +1,5 @@
 // ============================================================================
-// solidbridge_logic.sv    sequencer and decimator, synthesis top
+// solidbridge_logic.sv    reset synchronizer, sequencer and decimator
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -19,9 +19,19 @@ module solidbridge_logic (
     output logic        DVALID
 );
 
+    // The analog resets take RST_N directly; every register here leaves
+    // reset on a CLK edge.
+    logic reset_n;
+
+    reset_sync synchronizer (
+        .CLK        (CLK),
+        .RST_N      (RST_N),
+        .RST_SYNC_N (reset_n)
+    );
+
     sequencer timing (
         .CLK      (CLK),
-        .RST_N    (RST_N),
+        .RST_N    (reset_n),
         .DECISION (DECISION),
         .PHASE_N  (PHASE_N),
         .EVAL_N   (EVAL_N),
@@ -33,7 +43,7 @@ module solidbridge_logic (
 
     decimator filter (
         .CLK    (CLK),
-        .RST_N  (RST_N),
+        .RST_N  (reset_n),
         .EN     (STROBE),
         .LEN    (LEN),
         .BS     (BS),

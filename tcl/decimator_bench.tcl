@@ -100,6 +100,7 @@ proc decimator_bench::main {argv} {
     file mkdir $work
 
     set sources [list $design \
+        [file join $root rtl reset_sync.sv] \
         [file join $root rtl sequencer.sv] \
         [file join $root rtl solidbridge_logic.sv]]
     set bench     [simulate $sources [file join $root rtl decimator_tb.sv] $work]

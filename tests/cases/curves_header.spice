@@ -1,0 +1,4 @@
+* typ
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=1.2

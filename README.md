@@ -139,7 +139,7 @@ The hard IP has the ports in the following table.
 |------------|-----------|-------------|
 | VDD, VSS   | supply    | 1.08 to 1.32 V, shared by analog and logic |
 | CLK        | input     | 2 MHz clock, 50 % duty |
-| RST_N      | input     | asynchronous reset, active low; shorts V1P to V1M, X to Y and C2, presets the delay line, clears the decimator |
+| RST_N      | input     | reset, active low, asserted asynchronously; shorts V1P to V1M, X to Y and C2 directly, and presets the delay line and clears the decimator through a synchronizer |
 | IBIAS      | input     | bias current sunk into the IP, 1.0 uA nominal, 0.9 to 1.1 uA |
 | TRIM[2:0]  | input     | Rp range trim, static, code 4 nominal |
 | LEN[11:0]  | input     | decimator half length R; 128 gives a 256-cycle conversion, 2500 gives 10 ms |
@@ -147,11 +147,14 @@ The hard IP has the ports in the following table.
 | DOUT[23:0] | output    | sinc2 result, full scale R squared |
 | DVALID     | output    | one bitstream-clock pulse when DOUT holds a full window |
 
-The count after reset starts at the first rising CLK edge after RST_N rises (t1), which starts
-phase 1. The delay line shifts for the first time at t1 + 3 T_CLK, the decimator takes that bit
-at t1 + 4 T_CLK and counts 32 bits to let the loop settle, and DVALID first rises with bit
-32 + 2 LEN, at t1 + 4 T_CLK (32 + 2 LEN). With RST_N released at 20.1 us and LEN 128 that is
-596.5 us. The sequencer bench and the conversion bench check this to the cycle.
+RST_N resets both integrators directly, and the logic through a two-flip-flop synchronizer on
+CLK, so the logic leaves reset on the second CLK rise after RST_N rises, whenever that is. The
+count starts at the next rise (t1), which starts phase 1. The delay line shifts for the first
+time at t1 + 3 T_CLK, the decimator takes that bit at t1 + 4 T_CLK and counts 32 bits to let
+the loop settle, and DVALID first rises with bit 32 + 2 LEN, at t1 + 4 T_CLK (32 + 2 LEN).
+With RST_N released at 20.1 us and LEN 128 that is 597.5 us. For any release it is 577.0 to
+577.5 us after RST_N, and up to 578.0 us if the first synchronizer flip-flop resolves late. The
+sequencer bench and the conversion bench check this to the cycle.
 
 ## 4 Layout of the project
 
