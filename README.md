@@ -104,8 +104,9 @@ reach the circuit depending on the heap's history (Design failures, section 1.23
 ## 2 Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog,
-Magic, netgen, KLayout with its Python module, tclsh with tcllib, and `signoff`, the sign-off
-command of this flow. Two commands build and check everything:
+Magic, netgen, KLayout with its Python module, OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys, OpenROAD and OpenSTA, tclsh with tcllib, and `signoff`, the sign-off command of this
+flow. Two commands build and check everything:
 
 ```
 make            # one conversion at typical: trim code, DC balance, converted value, error,
@@ -113,6 +114,16 @@ make            # one conversion at typical: trim code, DC balance, converted va
 make check      # netlists, tests, signoff run on every configuration, then the open items
 ```
 
+On a fresh clone `make` ends as follows (the figures of the run it makes; the temperature is
+that of the typical corner, 27 C, read through the characteristic).
+
+```
+@@MAKE_OUTPUT@@
+```
+
+`make` builds the logic's routed netlist first (`make flow`, the stock OpenROAD flow on
+ihp-sg13g2 into build/flow, about 5 CPU minutes), because the conversion's power includes the
+logic's, taken from OpenSTA on that netlist with the activity of the conversion's own bits.
 `make conversion CORNER=fast_cold` runs the conversion at another corner, and
 `make conversion-reference CORNER=typ` runs it with the reference numerical settings (reltol
 1e-4, gear), which take about three times as long. Their results are recorded in the Conversion
@@ -122,8 +133,11 @@ netlist that the converter simulates (layout/reduce_core.py on Magic's extractio
 crossed corners one at a time (Crossed corners, section 2). `make model` builds the
 real-number model, and `make characteristic` runs the model bench at typical and writes the
 characteristic in model/characteristic.txt again from its results (doc/model.rst, section 3).
+`make curves RUN=build/signoff/solidbridge` draws the datasheet's curves in doc/curves from the
+run folders of the last `make check` (matplotlib, installed into build/curves-venv).
 
-`.ci/run` installs the Debian packages the scripts use and runs `make check`.
+`.ci/run` installs the Debian packages the scripts use, runs `make check`, and prints its wall
+time and the CPU time of everything it ran against the budget of 120 CPU minutes.
 
 Sign-off is decided by the last line that `signoff run` prints for each configuration
 (`signoff/solidbridge.toml` for the converter, `signoff/core.toml` for the drawn bridge core,
@@ -164,11 +178,12 @@ The project's files are arranged as in the following table.
 |-----------|----------|
 | xschem/   | leaf schematics: bridge_core, ota1, ota2, tgate, comparator, bias, phase_gen, fir_dac |
 | spice/    | hand-written levels above the leaves: sc_integrator, modulator |
-| rtl/      | sequencer, decimator, their top and its d_cosim wrapper, and their benches in SystemVerilog |
-| benches/  | ngspice decks and the command benches: conversion, start-up, model and resolution |
+| rtl/      | reset synchronizer, sequencer, decimator, their top and its d_cosim wrapper, and their benches in SystemVerilog |
+| flow/     | configuration, constraints and hooks of the stock OpenROAD flow for the logic |
+| benches/  | ngspice decks and the command benches: conversion, start-up, model, resolution and flow |
 | model/    | real-number model of the modulator, its bench around the product's logic, and the generated characteristic |
-| tcl/      | loop model, block simulations, model runs and fit, noise, logic bench and the measurements the benches use |
+| tcl/      | loop model, block simulations, model runs and fit, noise, logic bench, logic power and the measurements the benches use |
 | tests/    | tests of the measurements and the model, test inputs, planted faults |
 | layout/   | Magic script of the bridge core, its GDS post-processing and the reducer of its extracted netlist |
 | signoff/  | sign-off configurations, locked limits and the open list |
-| doc/      | design review, design failures, conversion runs, crossed corners, model, core layout picture |
+| doc/      | datasheet and its curves, port report, design review, design failures, conversion runs, crossed corners, model, core layout picture |
