@@ -235,7 +235,17 @@ The following settings were tried and not taken:
   from a few ps, which cost about 19 time points a falling edge.
 - A marker pulse of 1 ps edges, dac_bridge edges of 0.2 ns and a maximum step of 200 ns each
   gave more time points than the chosen deck in 40 us runs at typical.
-- KLU in place of Sparse took the same CPU time in a run to 65.45 us.
+- KLU in place of Sparse took the same CPU time in a run to 65.45 us. In runs to 60 us with a
+  marker of one corner a period it gave the same time points in 7 % less CPU time.
+- A marker with one corner a period, 0.5 ns after each rising edge, in place of the pulse's four
+  corners, cut the time points by 24 % and the iterations by 15 % at typical with DOUT within 2 LSB,
+  but five of twelve whole conversions with it stopped with a timestep too small, with trtol 7 or
+  14 and with either form of probe (Design failures, section 1.25).
+- A trtol of 14 cut the time points by a further 23 % and let a step of 0.73 ns across
+  phase_gen's interlock through, after which Newton ran away.
+- The probes as a VCCS of 1000 S into 1 mOhm beside their 300 pF, which has no branch current for
+  Newton to settle, saved 10 % of the iterations with the present marker in a run to 60 us. It
+  has not been run as a whole conversion with that marker.
 - A probe on the product of the StrongARM's outputs, rather than their difference, cost more
   time points.
 

@@ -366,3 +366,191 @@ merges the extracted folds. With them the balance of the conversion bench's trim
 alone through ``signoff sim`` with and without ``--schematic``, is 0.52895 on both netlists at
 typical (trim code 4) and 0.17567 on both at slow_cold (trim code 6), so they agree within
 0.001 % FS. The core still passes LVS against the changed schematic.
+
+1.25 Conversion time points and CPU time
+----------------------------------------
+
+A conversion on the extracted core took 83,470 to 91,359 time points and 1176 to 1307 CPU s in
+the clean-clone run, against 60,000 points and 15 CPU minutes (solidbridge architecture, section
+7). The deck holds 269 PSP103 transistors (152 NMOS and 117 PMOS), 37 r3_cmc resistors, 24 MIM
+capacitors and, from the reduced core, 1,093 capacitors and 212 resistors, in 1,451 equations. A
+Newton iteration costs about 3.5 ms, 86 % of it in the compiled models, so the CPU time goes with
+the iterations. At typical the conversion took 356,845 iterations over 85,669 time points, of
+which 14,386 were rejected.
+
+A run of the same deck to 100 us at typical gave 59.5 accepted points per 500 ns clock period
+once converting. Where they fall after the rising CLK edge is shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - After the CLK edge
+     - Points a period
+     - What sets the step
+   * - 0 to 1 ns
+     - 15.8
+     - the four corners of the edge marker's pulse, before the logic acts at 1.02 ns
+   * - 1 to 2 ns
+     - 19.8
+     - the phase and tap drivers, and the comparator with its probes
+   * - 2 to 5 ns
+     - 7.2
+     - the interlocks of phase_gen and fir_dac
+   * - 5 to 20 ns
+     - 9.1
+     - growth of the step after the last event
+   * - 20 to 500 ns
+     - 7.6
+     - growth of the step, then steps of 100 ns
+
+Each breakpoint restarts the step at a tenth of the shorter of the last step and the gap to the
+next breakpoint, so the marker's four corners in the first 0.5 ns cost 19 points in most periods
+before anything moves. In about one period of six the inner corners did not stop the step after
+the corner at the edge, which ran to 10 ns, and the logic took that edge 10 ns late. Periods in
+which the comparator decides or resets took 68 to 74 points, the other two 42 to 48. After the
+last event of a period the step doubles from a few hundred ps to 100 ns, the fastest growth that
+ngspice allows, which costs about nine points a period whatever the tolerances.
+
+The iterations of 4 us at typical were read point by point with ngspice's ``step`` command, in a
+deck whose marker has one corner 0.5 ns after the edge (below). Steps with no event took about 3
+iterations and held 36 % of all iterations, single steps of 6 to 13 iterations, most of them
+across a CLK crossing, held 10 %, steps that the truncation-error control rejected held 23 %, and
+steps in which Newton needed 10 to 30 iterations before the rejection held 30 %. The last come
+1.5 to 3 ns after the logic's outputs, where a slow inverter of a phase_gen or fir_dac interlock
+releases a chain of gates inside one step of about 0.5 ns, and in the comparator.
+
+Runs of the deck to 60 us at typical screened the settings in the following table. Unless a row
+says otherwise, the marker has one corner a period, 0.5 ns after the CLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 24
+
+   * - Deck
+     - Points
+     - Iterations
+     - V1 at 59.25 us against the first row
+   * - as in the clean-clone run
+     - 6,741
+     - 27,266
+     - 0
+   * - marker with one corner a period, at the CLK edge
+     - 4,928
+     - 22,420
+     - +0.05 mV, logic 10 ns late at every edge
+   * - marker corner 0.5 ns after the edge
+     - 4,816
+     - 22,185
+     - -0.01 mV
+   * - the same with KLU
+     - 4,816
+     - 22,187
+     - -0.01 mV, 7 % less CPU time
+   * - the same with trtol 14
+     - 3,693
+     - 16,815
+     - +0.12 mV
+   * - maximum step of 250 ns
+     - 4,756
+     - 22,116
+     - -0.01 mV
+   * - abstol 1e-10
+     - 4,825
+     - 21,525
+     - -0.01 mV
+   * - probes offset by 1.2 V
+     - 4,831
+     - 22,538
+     - +0.24 mV, but -71 mV at 30.25 us
+   * - probes as VCCS into 1 mOhm, KLU
+     - 4,828
+     - 21,714
+     - -0.01 mV
+   * - the same with the first row's marker
+     - 6,735
+     - 24,671
+     - +0.002 mV
+   * - the same with the logic inputs driven as VCCS
+     - 4,827
+     - 21,344
+     - -0.01 mV
+   * - a fourth probe on the sum of the phase lines
+     - 7,268
+     - 29,396
+     - +0.003 mV
+   * - marker corners 0.5 ns and 1.4 ns after the edge, VCCS probes, KLU
+     - 5,945
+     - 25,154
+     - -0.01 mV
+   * - no probes
+     - 3,343
+     - 16,958
+     - +216 mV
+
+Without the probes, or with their copies offset by 1.2 V so that the tolerance follows the
+offset, the comparator is not resolved, and V1 wanders by up to 225 mV and 71 mV from the run
+with them. ``itl4`` from 3 to 20 left every figure unchanged. The branch current of a probe's
+VCVS, 300 pF times the rate of the copied difference, must converge to reltol of its value plus
+abstol. A VCCS of 1000 S into 1 mOhm beside each 300 pF follows the difference within 0.3 ps and
+has no branch current, and it saved 10 % of the iterations with the first row's marker.
+
+Three whole conversions were then run at typical, slow_cold and both slow_cold samples through
+``signoff sim`` on this machine, three at a time, with the marker's one corner 0.5 ns after the
+CLK edge. The results against the present deck (DOUT 8671 at typical, 2881 at slow_cold, 2851 and
+2854 in the samples) are listed in the following table, as the change in DOUT, the time points
+and the CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 19 19 19 18
+
+   * - Attempt
+     - typ
+     - slow_cold
+     - slow_cold, sample 1
+     - slow_cold, sample 2
+   * - 1: marker, KLU, trtol 14
+     - stopped at 70.50 us
+     - -2 LSB, 50,200, 772 s
+     - -1 LSB, 51,538, 773 s
+     - stopped at 36.00 us
+   * - 2: marker, KLU, trtol 7
+     - -1 LSB, 65,151, 962 s
+     - stopped at 518.00 us
+     - -1 LSB, 68,782, 927 s
+     - +1 LSB, 71,334, 912 s
+   * - 3: as 2, VCCS probes
+     - -2 LSB, 65,422, 1099 s
+     - stopped at 102.00 us
+     - -1 LSB, 68,704, 1082 s
+     - stopped at 545.50 us
+
+The present deck, run at typical in the same way, took 85,669 points, 356,845 iterations and 1330
+CPU s. Attempts 2 and 3 took 303,229 and 297,523 iterations at typical, 15 % and 17 % fewer. CPU
+time per iteration varied from 3.2 to 3.7 ms between runs on this machine, so attempt 3's CPU
+seconds are no worse than attempt 2's. Every run that converted gave its first DVALID at 596.5
+us, no time reversal and no logic reset error, latch margins of 496 to 498 ns and V1 swings of
+89.6 mV at typical, 195.4 mV at slow_cold and 205.0 and 209.5 mV in the samples.
+
+Every stop came 1.7 to 4 ns after a CLK edge. In attempt 1 at typical the last accepted step,
+0.73 ns long, carried phase_gen's interlock from SLOW0 at 0.47 V to P1 at 0.67 V, with BUSY0, ON1
+and P1B moving 0.5 to 0.75 V inside it, and Newton ran away in the next step with every r3_cmc
+resistor beyond its vmax. With trtol 7 the same deck ran through that point. In attempt 2 at
+slow_cold the logic's outputs that end P3 restarted the step at 67 ps, the next step of 134 ps
+took P3 from 1.11 V to 0.39 V, and Newton ran away in the step after it, as the comparator's
+reset began and before any probe had moved. Attempt 3 stopped at slow_cold at the same point of a
+period. The same deck with a longer save list and a stop time of 102.1 us ran through that point,
+so these stops hang on details of the deck, as those of section 1.23 did.
+
+Five of the twelve runs stopped, against none of the seven of the clean-clone run. The marker's
+four corners restart the step four times before the logic acts, which costs 19 points a period,
+but the step that meets the logic's outputs is then 0.12 ns rather than 0.67 ns, and the first
+steps after them are 41 and 82 ps rather than 67 and 134 ps. The deck therefore keeps the
+four-corner marker, Sparse, trtol 7 and VCVS probes. The best figures reached were those of
+attempt 2 at typical, 24 % fewer time points and 15 % fewer iterations than the present deck,
+with DOUT within 2 LSB at every corner that converted. A marker with a second corner 1.4 ns after
+the edge, just before the logic's outputs, restarts the step at 14 ps there. With KLU and VCCS
+probes it took 12 % fewer points and 8 % fewer iterations than the present deck in a run to 60 us
+at typical, and passed the point where attempt 3 stopped at slow_cold in a run to 110 us, but it
+has not been run as a whole conversion.
