@@ -374,8 +374,8 @@ A conversion on the extracted core took 83,470 to 91,359 time points and 1176 to
 the clean-clone run, against 60,000 points and 15 CPU minutes (solidbridge architecture, section
 7). The deck holds 269 PSP103 transistors (152 NMOS and 117 PMOS), 37 r3_cmc resistors, 24 MIM
 capacitors and, from the reduced core, 1,093 capacitors and 212 resistors, in 1,451 equations. A
-Newton iteration costs about 3.5 ms, 86 % of it in the compiled models, so the CPU time goes with
-the iterations. At typical the conversion took 356,845 iterations over 85,669 time points, of
+Newton iteration costs about 3.5 ms, 86 % of it in loading the devices, so the CPU time goes
+with the iterations. At typical the conversion took 356,845 iterations over 85,669 time points, of
 which 14,386 were rejected.
 
 A run of the same deck to 100 us at typical gave 59.5 accepted points per 500 ns clock period
