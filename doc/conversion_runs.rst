@@ -7,7 +7,7 @@ Conversion runs
 
 The conversion bench (``benches/conversion.tcl``) finds the trim code at 27 C, takes the DC
 balance of the bridge at the corner temperature, and runs the whole circuit from a supply ramp
-with RST_N low to the first DVALID, 596.5 us. Every analog block is at transistor level, the
+with RST_N low to the first DVALID, 597.5 us. Every analog block is at transistor level, the
 bridge core from its extracted netlist (fingers and folds merged by layout/reduce_core.py,
 Design failures, section 1.21) and the others from their schematics with estimated wire loads,
 and the sequencer and decimator run under d_cosim. CPU seconds are the user and system time of
@@ -37,91 +37,92 @@ gives through the characteristic, before any trim.
      - Power, uW
    * - typ
      - 4
-     - 1315
-     - 85,669
-     - 0.0282
+     - 1553
+     - 85,653
+     - 0.0221
      - 0.0183
-     - 27.06
-     - 89.7
+     - 27.05
+     - 89.1
      - 488.0
-     - 46.50
+     - 60.27
    * - slow_cold
      - 6
-     - 1209
-     - 83,470
+     - 1494
+     - 83,570
      - 0.0171
-     - 0.0244
+     - 0.0183
      - -42.74
-     - 195.5
-     - 486.8
-     - 34.01
+     - 195.6
+     - 487.1
+     - 45.78
    * - slow_hot
      - 6
-     - 1245
-     - 84,217
+     - 1443
+     - 84,330
      - 0.0319
-     - 0.0183
+     - 0.0244
      - 121.80
-     - 129.8
-     - 487.2
-     - 34.45
+     - 138.9
+     - 487.0
+     - 46.41
    * - fast_cold
      - 1
-     - 1260
-     - 87,257
-     - 0.0260
-     - 0.0305
-     - -38.49
-     - 181.2
+     - 1507
+     - 87,332
+     - 0.0199
+     - 0.0244
+     - -38.50
+     - 210.9
      - 488.5
-     - 64.44
+     - 81.48
    * - fast_hot
      - 1
-     - 1275
-     - 84,954
-     - 0.0403
-     - 0.0305
-     - 127.07
-     - 158.1
+     - 1534
+     - 84,885
+     - 0.0464
+     - 0.0427
+     - 127.10
+     - 164.2
      - 488.3
-     - 63.28
+     - 80.55
    * - slow_cold, sample 1
      - 6
-     - 1308
-     - 90,113
+     - 1585
+     - 90,358
      - 0.0449
-     - 0.0732
+     - 0.0671
      - -43.02
-     - 205.1
-     - 486.4
-     - 35.17
+     - 205.0
+     - 487.2
+     - 46.93
    * - slow_cold, sample 2
      - 6
-     - 1341
-     - 91,359
-     - 0.0843
-     - 0.0305
-     - -42.99
-     - 209.5
-     - 487.1
-     - 34.28
+     - 1594
+     - 91,363
+     - 0.0782
+     - 0.0366
+     - -42.98
+     - 209.4
+     - 487.0
+     - 46.03
 
-Every run reaches its first DVALID at 596.511 us, the cycle that the sequencer defines, and for
-each the decimator's result equals the sinc2 window of the bits that it took. No run took a
-step back after the logic had advanced, and every bridged logic output stood at its reset level
-at reset release. Every run is over the budget of 15 CPU minutes, by up to 49 % (sample 2), and
-over the aim of 10. The time goes to the step control that follows the comparator's
-regeneration (section 2), and the drawn core's netlist adds about 17 % to the runs on its
-schematic. The same conversion at typical, run alone beside the start-up grid, took 1553 CPU s
-for the same figures (section 4). Power is the ngspice supply power of the transistor circuit
-over the judged window, without the logic.
+Every run reaches its first DVALID at 597.501 us, the cycle that the sequencer defines with the
+synchronized release, and for each the decimator's result equals the sinc2 window of the bits
+that it took. No run took a step back after the logic had advanced, and every bridged logic
+output stood at its reset level at reset release. Power is the sum of the ngspice supply power
+of the transistor circuit over the judged window (46.49 uW at typ) and the logic's power from
+OpenSTA on its routed netlist with the activity of the same bits (13.78 uW at typ, at the kit's
+typical Liberty, and at its slow and fast Liberty at the other corners). Every run is over the
+budget of 15 CPU minutes and 60,000 time points. The CPU seconds of this run are about 25 %
+above those of the run before it for the same time points, because the machine carried other
+work: the same conversion at typical took 1166 CPU s in a run of ``make`` on a quieter machine.
+The time goes to the step control that follows the comparator's regeneration (section 2), and
+the attempts to cut it are recorded in Design failures, section 1.25.
 
-Against the last run of the list below, made before every input followed the supply during
-the ramp, the errors and powers are the same but at slow_cold, whose error moved from 0.0049 to
-0.0171 % FS. The swing of V1 rose at slow_cold from 190.1 to 195.5 mV and in the two samples
-from 198.0 and 201.3 mV to 205.1 and 209.5 mV, and the latch margins moved by less than 1 ns.
-The bridge balance is that of the extracted core, which the schematic now matches (Design
-failures, section 1.24).
+Against the run before the reset synchronizer (the last item of the list below), the logic's
+first active edge comes 1 us later, the third CLK rise after RST_N. slow_cold, slow_hot and
+sample 1 give the same DOUT, typ, fast_cold, fast_hot and sample 2 move by 1 LSB, and V1 swings 29.7 mV more at fast_cold (210.9 against 181.2 mV), whose
+integrators run on for that extra microsecond with the preset tap sum of 2.
 
 Earlier runs on the way to this design are recorded in the following list.
 
@@ -169,6 +170,12 @@ Earlier runs on the way to this design are recorded in the following list.
   in 1110 to 1205 CPU s (1110 to 1231 s in a second such run), with V1 swings of 190.1 mV at
   slow_cold and 198.0 and 201.3 mV in the samples, latch margins of at least 486.5 ns and
   46.50 uW at typ.
+- Before the reset synchronizer, with RST_N reaching the logic's flip-flops directly and the
+  first DVALID at 596.511 us, from ``.ci/run`` on a clean clone: typ 0.0282, slow_cold 0.0171,
+  slow_hot 0.0319, fast_cold 0.0260, fast_hot 0.0403, sample 1 0.0449 and sample 2 0.0843 % FS,
+  in 1209 to 1341 CPU s (83,470 to 91,359 time points), with V1 swings of 89.7 mV at typ to
+  209.5 mV in sample 2, latch margins of at least 486.4 ns and 46.50 uW at typ for the
+  transistor circuit alone.
 
 2 Numerical settings
 ====================
@@ -434,4 +441,4 @@ its reset level, with and without the perturbation.
 The conversion at typical with the deck that follows the supply and sets the perturbation
 (``signoff sim`` of the conversion bench alone, extracted core) gave trim code 4, 0.0282 % FS, a
 V1 swing of 89.7 mV, a latch margin of 488 ns, 46.5 uW and its first DVALID at 596.51 us, the
-figures of section 1, with 85,669 time points (85,595 in section 1) in 1553 CPU s.
+figures of the run before the reset synchronizer in section 1, with 85,669 time points (85,595 in section 1) in 1553 CPU s.

@@ -272,7 +272,9 @@ def error_curve(runs, column, title, path):
         axes.plot([row[0] for row in rows], [row[column] for row in rows],
                   color=COLOURS[names[0]], linewidth=1.4, marker=".", label=", ".join(names))
     axes.axhline(0.0, color="black", linewidth=0.5)
-    axes.legend(fontsize=7, loc="best")
+    # The legend stands beside the axes because inside them it covered the
+    # slow corners' largest error at 125 C.
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     save(figure_handle, path)
 
 

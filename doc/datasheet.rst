@@ -182,7 +182,8 @@ resolves late. From t1 the sequence is as in the following table.
    * - Event
      - Time
    * - First active CLK edge of the logic, phase 1 begins
-     - t1, 1.0 to 2.0 us after RST_N rises
+     - t1, 1.0 to 1.5 us after RST_N rises, or up to 2.0 us if the first flip-flop resolves
+       late
    * - First shift of the FIR delay line
      - t1 + 1.5 us
    * - First bit taken by the decimator
@@ -193,8 +194,8 @@ resolves late. From t1 the sequence is as in the following table.
      - t1 + 2 us x (32 + 2R), with the window of bits 33 to 32 + 2R
 
 With LEN 128 the first DVALID comes 288 bitstream cycles, 576 us, after t1, which is 577.0 to
-578.0 us after RST_N rises. Each later result follows R bitstream cycles (256 us) after the one
-before.
+577.5 us after RST_N rises, or up to 578.0 us if the first flip-flop of the synchronizer resolves
+late. Each later result follows R bitstream cycles (256 us) after the one before.
 
 At power-up RST_N must be held low until VDD is within its range, with CLK running and IBIAS
 flowing. The benches ramp the supply over 10 us with every input following it and release RST_N
@@ -203,7 +204,7 @@ ramping at release. It settles within the 32 bits that the decimator leaves out.
 release has not been simulated.
 
 The start-up checks are listed in the following table. Figures in this table come from
-``.ci/run`` on a clean clone of the code at commit cc0f0ff, from the start-up bench (the
+``.ci/run`` on a clean clone of the code at commit 14789f7, from the start-up bench (the
 conversion's deck from the supply ramp to the 20th bit taken, typical process, extracted core)
 at 1.10, 1.16 and 1.30 V and -30, 0, 60 and 110 C.
 
@@ -216,7 +217,7 @@ at 1.10, 1.16 and 1.30 V and -30, 0, 60 and 110 C.
      - Bar
      - Where
    * - Largest excursion of V1 from its common mode after release
-     - 141.3 mV
+     - 152.0 mV
      - 300 mV
      - 1.30 V, -30 C
    * - Ones among the first 20 bits
@@ -232,6 +233,10 @@ at 1.10, 1.16 and 1.30 V and -30, 0, 60 and 110 C.
      - 0
      - every point
 
+In the conversion bench of the same run, RST_N rises at 20.1 us, the third CLK rise after it
+(t1) is at 21.5 us, and the first DVALID comes at 597.5 us, 577.4 us after RST_N rises, at every
+corner and in both mismatch samples.
+
 5 Electrical characteristics
 ============================
 
@@ -241,7 +246,7 @@ typical and greatest figure, and the bench and netlist that gave it. Typical is 
 there. Corners are typ, slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs, IBIAS
 0.9 uA), slow_hot (the same at 125 C), fast_cold (ff, 1.32 V, -40 C, bcs, 1.1 uA) and fast_hot
 (the same at 125 C). Figures in this section come from ``.ci/run`` on a clean clone of the code
-at commit cc0f0ff, and the place of the least and greatest figure is named where it is not
+at commit 14789f7, and the place of the least and greatest figure is named where it is not
 typ. "Extracted core" means the whole converter at transistor level with the drawn bridge
 core's extracted netlist, the other blocks from their schematics with estimated wire loads, and
 the logic event-driven.
@@ -259,30 +264,30 @@ the logic event-driven.
      - Source
    * - Conversion error against the DC balance
      - LEN 128, typ, untrimmed, offset included
-     - 0.0282 % FS
-     - 0.0282 % FS
-     - 0.0282 % FS
+     - 0.0221 % FS
+     - 0.0221 % FS
+     - 0.0221 % FS
      - at most 0.3 % FS
      - conversion, extracted core
    * - Conversion error against the DC balance
      - LEN 128, five corners
      - 0.0171 % FS (slow_cold)
-     - 0.0282 % FS
-     - 0.0403 % FS (fast_hot)
+     - 0.0221 % FS
+     - 0.0464 % FS (fast_hot)
      - at most 1 % FS
      - conversion, extracted core
    * - Conversion error, mismatch
      - LEN 128, slow_cold, two fixed seeds
      - 0.0449 % FS (sample 1)
      - –
-     - 0.0843 % FS (sample 2)
+     - 0.0782 % FS (sample 2)
      - at most 1 % FS
      - conversion, extracted core
    * - Model against transistors, converted value
      - LEN 128, five corners
      - 0.0183 % FS
      - 0.0183 % FS
-     - 0.0305 % FS (fast_cold, fast_hot)
+     - 0.0427 % FS (fast_hot)
      - at most 0.2 % FS
      - conversion, model and extracted core
    * - ota1 DC gain
@@ -350,7 +355,7 @@ the logic event-driven.
      - model bench, model
    * - Error after the one-point trim, mismatch
      - -40 to 125 C, typ, 20 samples
-     - 0.0056 C (sample 2)
+     - 0.0055 C (sample 2)
      - –
      - 0.5525 C (sample 10)
      - at most 2.0 C
@@ -363,9 +368,9 @@ the logic event-driven.
      - printed only
      - model bench, model
    * - Supply power, logic included
-     - typ
+     - typ (other corners in section 7)
      - –
-     - to follow (section 7)
+     - 60.27 uW
      - –
      - at most 80 uW
      - conversion and flow, extracted core and routed logic
@@ -379,13 +384,48 @@ the logic event-driven.
    * - Routed logic: violations, setup and hold slack
      - slow and fast corners, 5 % derate
      - –
-     - to follow
+     - 0, 248.81 ns (slow), 0.10 ns (fast)
      - –
      - 0, at least 0 ns, at least 0 ns
      - flow, routed logic
 
 The model bench sweeps temperature itself, so the cold and hot corners of one process and supply
 give the same model figures.
+
+The violations of the routed logic are the sum of its routing design-rule, antenna and maximum
+slew, capacitance and fanout violations, and each of them is 0. The other figures of the flow
+bench, at the same two corners (the kit's Liberty slow_1p08V_125C and fast_1p32V_m40C) with the
+same derate, are listed in the following table. The clock-gating checks are those of the
+decimator's clock gate (a latch and an AND gate enabled by STROBE).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Corner
+   * - Clock-gating setup slack
+     - 248.81 ns
+     - slow
+   * - Clock-gating hold slack
+     - 0.39 ns
+     - fast
+   * - Recovery slack of the synchronized reset
+     - 496.79 ns
+     - slow
+   * - Removal slack of the synchronized reset
+     - 0.19 ns
+     - fast
+   * - Recovery and removal checks
+     - 166 and 166
+     - each corner
+   * - Cells of the routed logic
+     - 1576
+     - –
+   * - CPU time of the flow
+     - 442.9 s
+     - –
 
 6 Resolution
 ============
@@ -400,7 +440,7 @@ density into the model, at ota1's input. The model converts a record of 200 resu
 (1 s), each is read through the characteristic, and the resolution is their standard deviation.
 
 The figures behind the estimate are listed in the following table. Figures in this section come
-from ``.ci/run`` on a clean clone of the code at commit cc0f0ff, from the resolution bench at
+from ``.ci/run`` on a clean clone of the code at commit 14789f7, from the resolution bench at
 typ.
 
 .. list-table::
@@ -431,10 +471,12 @@ The flicker noise of ota1's input pair sets the resolution.
 
 The power row holds the supply power at typ with the logic included. ngspice measures the
 transistor circuit, in which the logic runs event-driven and draws nothing, so the logic's share
-is taken from OpenSTA on the routed logic with the activity of the bitstream at 500 kHz, and the
-two are added. The parts are listed in the following table. Figures in this section come from
-``.ci/run`` on a clean clone of the code at commit cc0f0ff, except the cells marked to follow,
-which the first ``.ci/run`` with the routed logic will give.
+is taken from OpenSTA on the routed logic, and the two are added. The transistor circuit's power
+is averaged over the window of the first result (the 256 bits before the first DVALID at LEN 128).
+The logic's activity comes from a gate-level simulation of the routed netlist that takes the
+conversion's own bits over that window and must give the conversion's DOUT. The parts are listed
+in the following table. Figures in this section come from ``.ci/run`` on a clean clone of the
+code at commit 14789f7.
 
 .. list-table::
    :header-rows: 1
@@ -444,38 +486,56 @@ which the first ``.ci/run`` with the routed logic will give.
      - Power
      - Source
    * - Transistor circuit: bridge, OTAs, bias, comparator, latch, switch drivers
-     - 46.50 uW
+     - 46.49 uW
      - conversion bench, typ, ngspice supply power over the judged window, extracted core
    * - Logic: reset synchronizer, sequencer, decimator
-     - to follow
-     - OpenSTA on the routed logic, bitstream activity at 500 kHz
+     - 13.78 uW
+     - OpenSTA on the routed logic at sg13g2_stdcell_typ_1p20V_25C, activity of the
+       conversion's own bits
    * - Total, the power row
-     - to follow
+     - 60.27 uW
      - sum of the two, against at most 80 uW
 
-The supply power of the transistor circuit at the other corners is listed in the following
-table, from the same run.
+The supply power at the other corners is listed in the following table, from the same run.
+The logic's part there is taken at the kit's Liberty of the corner's process, which is
+sg13g2_stdcell_slow_1p08V_125C at the slow corners and sg13g2_stdcell_fast_1p32V_m40C at the
+fast corners. The kit has no Liberty of those processes and supplies at other temperatures. The
+logic's leakage is therefore overstated at slow_cold, where it is taken at 125 C, and understated
+at fast_hot, where it is taken at -40 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 25 25 25 25
 
    * - Corner
-     - Power
+     - Transistor circuit
+     - Logic
+     - Total
    * - slow_cold
      - 34.01 uW
+     - 11.76 uW
+     - 45.78 uW
    * - slow_hot
-     - 34.45 uW
+     - 34.46 uW
+     - 11.95 uW
+     - 46.41 uW
    * - fast_cold
      - 64.44 uW
+     - 17.05 uW
+     - 81.48 uW
    * - fast_hot
      - 63.28 uW
+     - 17.27 uW
+     - 80.55 uW
+
+At both fast corners (ff, 1.32 V) the total is above 80 uW, the limit that the power row sets at
+typ. The row is judged at typ only.
 
 8 Curves
 ========
 
 Every curve in this section is drawn by ``make curves`` from the signoff run folder of
-``.ci/run`` on a clean clone of the code at commit (to follow), and its caption says whether it
+``.ci/run`` on a clean clone of the code at commit 14789f7, and its caption says whether it
 comes from the model or the extracted core.
 
 .. figure:: curves/error_after_trim.png
@@ -520,7 +580,7 @@ and their figures come from their schematics.
 
 The checks of the drawn core are listed in the following table. Figures in this section come
 from the drawn core's configuration in ``.ci/run`` on a clean clone of the code at commit
-cc0f0ff.
+14789f7.
 
 .. list-table::
    :header-rows: 1

@@ -218,9 +218,12 @@ The findings are listed in the following table.
      - medium
      - A CPU budget for the whole CI run, a conversion cut in time points, and time-outs with
        a margin of two over the slowest recorded run.
-     - The conversion's time-out carries that margin. The cut in time points is not made yet,
-       and the whole CI run took 199.1 CPU minutes (listed in the open items as conversion_cpu
-       and ci_cpu).
+     - ``.ci/run`` prints its wall and CPU time against the 120 CPU minutes, and fails over
+       them unless ci_cpu is open. The conversion's time-out carries the margin. Three recorded
+       attempts to cut the time points stopped five of twelve conversions (Design failures,
+       section 1.25), so the cut is not made, and the last ``.ci/run`` on a clean clone took
+       247.6 CPU minutes (open items conversion_cpu and ci_cpu). The 2-core run was not
+       made.
    * - M1
      - The noise density at X and Y misses most of ota1's own noise, because in band the C1
        loop is open against the bridge conductance.

@@ -580,7 +580,8 @@ one in four. Synthesis had turned that enable into a multiplexer in front of fli
 at 2 MHz, whose clock pins and tree drew 31 uW. The decimator's clock is now gated by a latch
 that holds STROBE while CLK is high and an AND gate, so its registers see 500 kHz, and the
 routed logic draws 13.6 uW in a run with a seeded bitstream of density 0.52 (6.0 uW in the
-clock tree, 6.7 uW in the registers). That is still above the 4 uW of the budget, which was
+clock tree, 6.7 uW in the registers), and 13.78 uW with the bits of the conversion at typical in
+the last ``.ci/run`` on a clean clone, where the power row reads 60.27 uW. That is still above the 4 uW of the budget, which was
 set before the kit's flip-flops were known, and the power row holds the total. The decimator's
 own bench checks the gated version against its window model at every length, and the flow times
 the gate (a gated-clock group in the setup and hold reports). That bench had held RST_N low from

@@ -11,7 +11,8 @@ unchanged) clocks it in Icarus, so DOUT and DVALID come from the sequencer and d
 the chip contains. ``model/model_bench.sv`` places both, reads the parameters from a file that
 each bench writes for its run, and starts from the transistor circuit's reset state: both
 integrators shorted and the delay line at 1010. CLK and RST_N follow the conversion bench
-(RST_N rises at 20.1 us), so the first DVALID at LEN 128 comes at 596.5 us in both.
+(RST_N rises at 20.1 us), and the logic leaves reset through its synchronizer in both, so the
+first DVALID at LEN 128 comes at 597.5 us in both.
 
 The first integrator follows the equations below, where b1 to b4 are the delay line's taps,
 i is the differential current that raises V1 = V1P - V1M, and e = V(Y) - V(X) is ota1's

@@ -19,7 +19,7 @@ section 7, and figures of the 1.8 V design are cited by section or figure of its
 ========
 
 The supply and what it costs are compared in the following table. The solidbridge figures come
-from ``.ci/run`` on a clean clone of the code at commit cc0f0ff.
+from ``.ci/run`` on a clean clone of the code at commit 14789f7.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,9 @@ from ``.ci/run`` on a clean clone of the code at commit cc0f0ff.
    * - Supply power
      - 55 uW, of which 3 uA of the 30.5 uA is digital (Fig. 3.6.6 and the text beside
        Fig. 3.6.7)
-     - 46.50 uW at typ for the transistor circuit alone; the logic's share is to follow
-     - conversion bench, typ, extracted core
+     - 60.27 uW at typ, 13.78 uW of it in the logic. Above 80 uW at the fast corners
+       (1.32 V), as listed in the solidbridge datasheet, section 7
+     - conversion bench, typ, extracted core and OpenSTA on the routed logic
    * - Bridge current
      - 17 uA at room temperature (text beside Fig. 3.6.3)
      - 12.4 uA at typ
@@ -103,7 +104,7 @@ from VDD to the bridge top puts VT near 0.64 VDD and the common mode, VT/2, near
 
 The two choices are compared at slow_cold (ss, 1.08 V, -40 C, resistors wcs) in the following
 table. The simulated figures come from ``.ci/run`` on a clean clone of the code at commit
-cc0f0ff.
+14789f7.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +145,7 @@ operating point with X and Y at VT/2 and compares the drop across each switch wi
 across its unit.
 
 The figures at slow_cold are listed in the following table. They come from ``.ci/run`` on a
-clean clone of the code at commit cc0f0ff, on the extracted core.
+clean clone of the code at commit 14789f7, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,7 @@ solidbridge therefore uses the topologies in the following table.
 
 The headroom of the OTAs at slow_cold is listed in the following table against the estimates of
 the solidbridge architecture, section 7. The simulated figures come from ``.ci/run`` on a clean
-clone of the code at commit cc0f0ff. The ota1 benches run the schematic of ota1 with C1 and the
+clone of the code at commit 14789f7. The ota1 benches run the schematic of ota1 with C1 and the
 bridge's Thevenin source at the bridge common mode, and the conversion runs the whole circuit on
 the extracted core.
 
@@ -262,7 +263,8 @@ the extracted core.
      - ota1_dc, schematic
    * - ota1 output swing about its common mode
      - 0.3 V needed of 0.39 V
-     - 195.5 mV largest excursion of V1 from VCM1 (209.5 mV in mismatch sample 2)
+     - 195.6 mV largest excursion of V1 from VCM1 (209.4 mV in mismatch sample 2); greatest
+       210.9 mV at fast_cold
      - 300 mV
      - conversion, extracted core
    * - ota1 integrator loop phase margin
@@ -295,7 +297,7 @@ estimate.
 ========================
 
 The figures in the following table differ most from the 1.8 V design. The solidbridge figures
-come from ``.ci/run`` on a clean clone of the code at commit cc0f0ff, and the 1.8 V design's are
+come from ``.ci/run`` on a clean clone of the code at commit 14789f7, and the 1.8 V design's are
 measured on silicon (Fig. 3.6.6).
 
 .. list-table::

@@ -45,9 +45,9 @@ core with the ota1 and bias schematics (doc/model.rst). Rows that are not met st
 
 | Row | Limit | Figure | Bench, corners |
 |-----|-------|--------|----------------|
-| Conversion at typical, 256 cycles | 0.3 % FS | 0.0282 % FS, extracted core | conversion, typ |
-| Conversion at every corner | 1 % FS | 0.0403 % FS at fast_hot, extracted core | conversion, five corners |
-| Conversion, mismatch at slow_cold | 1 % FS | 0.0843 % FS (sample 2), extracted core | conversion, two seeds |
+| Conversion at typical, 256 cycles | 0.3 % FS | 0.0221 % FS, extracted core | conversion, typ |
+| Conversion at every corner | 1 % FS | 0.0464 % FS at fast_hot, extracted core | conversion, five corners |
+| Conversion, mismatch at slow_cold | 1 % FS | 0.0782 % FS (sample 2), extracted core | conversion, two seeds |
 | ota1 DC gain, 40 samples | 50 dB min | 64.7 dB, schematic | ota1_dc, slow_cold and slow_hot |
 | ota1 output common mode, 40 samples | 100 mV max | 13.5 mV, schematic | ota1_dc, slow_cold and slow_hot |
 | ota1 pair and tail saturation, 40 samples | 50 mV min | 145.9 mV, schematic | ota1_dc, slow_cold and slow_hot |
@@ -56,46 +56,58 @@ core with the ota1 and bias schematics (doc/model.rst). Rows that are not met st
 | ota2 integrator phase margin | 45 deg min | 77.5 deg, schematic | ota2_loop, five corners |
 | DAC switch on-resistance | 2 % of a unit max | 0.2792 %, extracted core (0.2793 % in the core's own configuration) | switch_ron, slow_cold |
 | Decimator bench failures and reset unknowns | 0 and 0 | 0 and 0 | decimator, Icarus |
-| Model agreement | 0.2 % FS | 0.0305 % FS at fast_cold and fast_hot, model against extracted core (0.0732 % FS in mismatch sample 1, which the row does not hold) | conversion, five corners |
+| Model agreement | 0.2 % FS | 0.0427 % FS at fast_hot, model against extracted core (0.0671 % FS in mismatch sample 1, which the row does not hold) | conversion, five corners |
 | Resolution, 10 ms conversion | 5 mK max | 2.83 mK, model with the .noise density of the extracted core and the ota1 schematic, an estimate from .noise (2.43 mK from the density alone) | resolution, typ |
 | Error after the one-point trim | 2.0 C max | 0.086 C at slow_cold, model | model, five corners |
 | Error after the one-point trim, 20 samples | 2.0 C max | 0.553 C (sample 10), model | model, typ |
 | Untrimmed spread (printed) | none | 3.31 C at slow_cold, model | model, five corners |
 | Stretch: error after trim, resolution | 1.0 C, 2 mK | 0.086 C met, 2.83 mK missed | model, resolution |
-| Power at typical, logic included | 80 uW max | not met yet: 46.5 uW for the transistor circuit alone (extracted core), the logic's share waits for its routed netlist | conversion, typ |
-| Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built yet | |
+| Power at typical, logic included | 80 uW max | 60.27 uW: 46.49 uW of the transistor circuit (ngspice, extracted core) and 13.78 uW of the logic (OpenSTA on the routed netlist, with the activity of the conversion's own bits) | conversion, typ |
+| Logic flow: violations, setup and hold slack | 0, 0 ns, 0 ns min | 0 violations, 248.81 ns setup (slow), 0.10 ns hold (fast), recovery and removal included, routed logic | flow, slow and fast Liberty with a 5 % derate |
 
 The design's own rows hold as follows in the same run, on the schematics, and for the rows of
 the conversion, the start-up and the model with the core extracted. The SC phase gap is 1.42 ns
 and the DAC break-before-make gap 0.92 ns, both least at fast_cold and still 1.41 and 0.96 ns
 with twice the estimated wire load. The sequencer bench and the reset test of the whole logic
-find no failure and no unknown output. With RST_N low, ota1's output common mode is 5.9 mV
-from its target and its pair and tail keep 175 mV of saturation at slow_cold. The SC step error
-is 0.49 % and the passive-sum weight error 0.62 %, and the comparator resolves 1 mV in 2.1 ns
-with no wrong decision. The largest swing of V1 from VCM1 is 195.5 mV (slow_cold, limit
-300 mV; 209.5 mV in mismatch sample 2, which the row does not hold), the least margin from the
-latch output's last change to the first flip-flop's sampling edge is 486.8 ns (slow_cold, limit
+find no failure and no unknown output, with RST_N released at and near a CLK edge and every
+state of the phase ring that is not one hot forced once. With RST_N low, ota1's output common
+mode is 5.9 mV from its target and its pair and tail keep 175 mV of saturation at slow_cold.
+The SC step error is 0.49 % and the passive-sum weight error 0.62 %, and the comparator
+resolves 1 mV in 2.1 ns with no wrong decision. The largest swing of V1 from VCM1 is 210.9 mV
+(fast_cold, limit 300 mV; 209.4 mV in mismatch sample 2), the least margin from the latch
+output's last change to the first flip-flop's sampling edge is 487.0 ns (slow_hot, limit
 100 ns), no conversion took a step back after the logic had advanced, and every bridged logic
-output stood at its reset level at reset release.
+output stood at its reset level at reset release. Every conversion's first DVALID came at
+597.5 us, the cycle that the synchronized release defines. The routed logic (1,576 cells) has
+no routing, antenna, slew, capacitance or fanout violation, and its least recovery, removal and
+clock-gating hold slacks are 496.79, 0.19 and 0.39 ns over the 166 flip-flops behind the
+synchronizer.
 
 The start-up bench runs the conversion's deck from the supply ramp to the 20th bit at twelve
 points between the locked corners (1.10, 1.16 and 1.30 V at -30, 0, 60 and 110 C, typical
 process). At every point the bits started with at least 4 ones and 4 zeros, no bridged output
-left its reset level, and V1 swung at most 141.3 mV (1.30 V, -30 C). At typical the model's
+left its reset level, and V1 swung at most 152.0 mV (1.30 V, -30 C). At typical the model's
 characteristic is a cubic in ln x with a largest fit error of 0.0046 C, the committed
 coefficients read within 0.0001 C of the run's own fit, and the trim-method cases give 0.066 C
 (code 0), 0.121 C (code 7), 0.049 C (Rp/Ru +2 %, where the search picks code 3) and 0.006 C
 (Rp/Ru -2 %) after the trim. The resolution bench's 1 s record reads 16.4 % above the rms
 that the .noise density gives through the sinc2 response, inside its 20 %.
 
-One conversion (596.5 us of circuit time) on the extracted core took 1209 to 1341 CPU seconds
-(83,470 to 91,359 time points) in that run, over the budget of 15 CPU minutes (900 s) and of
-60,000 time points, and the whole `.ci/run` took 199.1 CPU minutes and 27.9 minutes of wall time
-on 8 cores, over the budget of 120 CPU minutes. Both misses stand in `signoff/pending`
-(`conversion_cpu` and `ci_cpu`). The price of a conversion is the step control that follows the
-comparator's regeneration, without which runs stopped (Design failures, section 1.16), and
-about 17 % more for the drawn core's netlist than for its schematic. Conversion runs, section
-1, lists every run.
+The power row is judged at typical. At 1.32 V the total comes to 81.48 uW at fast_cold and
+80.55 uW at fast_hot (64.44 and 63.28 uW of it analog), and at 1.08 V to 45.78 and 46.41 uW;
+the logic's share there is taken at the kit's fast (1.32 V, -40 C) and slow (1.08 V, 125 C)
+Liberty, the only ones it has near those supplies, so its leakage at fast_hot reads low.
+
+One conversion (597.5 us of circuit time) on the extracted core took 83,570 to 91,363 time
+points and 1443 to 1594 CPU seconds in that run, over the budget of 60,000 time points and 15
+CPU minutes (900 s). The same conversion took 1166 CPU s at typ in a run on a quieter machine,
+so the CPU seconds of one run follow the machine's load. Three recorded attempts to cut the time
+points (Design failures, section 1.25) reached 65,151 points at typ but stopped five of twelve
+conversions, so the deck keeps its settings. The whole `.ci/run` took 247.6 CPU minutes and
+45.1 minutes of wall time on 8 cores, with a fresh-clone `make` running beside it, against the
+budget of 120 CPU minutes; the seven conversions took 178 of them and the start-up grid 24. Both
+misses stand in `signoff/pending` (`conversion_cpu` and `ci_cpu`). Conversion runs, section 1,
+lists every run.
 
 The conversion deck starts ngspice with glibc's malloc perturbation set, because d_cosim
 compares each logic output with event memory that it never clears, so an output could fail to
@@ -114,11 +126,27 @@ make            # one conversion at typical: trim code, DC balance, converted va
 make check      # netlists, tests, signoff run on every configuration, then the open items
 ```
 
-On a fresh clone `make` ends as follows (the figures of the run it makes; the temperature is
-that of the typical corner, 27 C, read through the characteristic).
+On a fresh clone `make` exits 0 and ends as follows (the figure line of the conversion is wrapped
+here). mu_conversion is the converted value DOUT / 128^2, and temperature_c the temperature it
+reads through the characteristic, at the typical corner's 27 C. `signoff sim` calls every row
+'met on the schematic', although the conversion simulates the drawn core's extracted netlist.
 
 ```
-@@MAKE_OUTPUT@@
+signoff sim signoff/solidbridge.toml conversion --corner typ --samples 0
+conversion typ: trim_code=4, mu_dc=0.52895, mu_conversion=0.52917, error_pct_fs=0.0221,
+    mu_model=0.52899, model_gap_pct_fs=0.0183, temperature_c=27.05, first_valid_us=597.5,
+    power_uw=60.27, power_analog_uw=46.49, power_logic_uw=13.78, v1_swing_mv=89.1,
+    vcm1_excursion_mv=90.6, latch_margin_ns=488, time_reversals=0, logic_reset_errors=0,
+    transient_cpu_s=1548, transient_points=85653
+row conversion_typ, met on the schematic: 0.0221 % FS (at most 0.3) at typ
+row conversion_corners, met on the schematic: 0.0221 % FS (at most 1) at typ
+row model_agreement, met on the schematic: 0.0183 % FS (at most 0.2) at typ
+row power, met on the schematic: 60.27 uW (at most 80) at typ
+row integrator_swing, met on the schematic: 89.1 mV (at most 300) at typ
+row latch_margin, met on the schematic: 488 ns (at least 100) at typ
+row logic_time_reversals, met on the schematic: 0 (at most 0) at typ
+row logic_reset_levels, met on the schematic: 0 (at most 0) at typ
+Not a sign-off. Schematic of ota1, ota2, tgate, comparator, bias and 2 more; runs in build/signoff/solidbridge.sim.conversion/spec
 ```
 
 `make` builds the logic's routed netlist first (`make flow`, the stock OpenROAD flow on
