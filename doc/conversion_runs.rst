@@ -121,8 +121,10 @@ the attempts to cut it are recorded in Design failures, section 1.25.
 
 Against the run before the reset synchronizer (the last item of the list below), the logic's
 first active edge comes 1 us later, the third CLK rise after RST_N. slow_cold, slow_hot and
-sample 1 give the same DOUT, typ, fast_cold, fast_hot and sample 2 move by 1 LSB, and V1 swings 29.7 mV more at fast_cold (210.9 against 181.2 mV), whose
-integrators run on for that extra microsecond with the preset tap sum of 2.
+sample 1 give the same DOUT, and typ, fast_cold, fast_hot and sample 2 move by 1 LSB. V1 swings
+29.7 mV more at fast_cold (210.9 against 181.2 mV). The only change in what the circuit does is that
+the integrators run for one more microsecond against the preset tap sum of 2 before the logic
+starts, and no run has isolated it as the cause.
 
 Earlier runs on the way to this design are recorded in the following list.
 
