@@ -37,6 +37,16 @@ proc check_error {name script} {
     report [expr {$code == 1}] $name "expected an error, got '$message'"
 }
 
+# Text of a file in tests/cases
+set ::case_folder [file join [file dirname [file normalize [info script]]] cases]
+
+proc read_case {name} {
+    set channel [open [file join $::case_folder $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc finish {} {
     puts "[file tail [info script]]: $::passed passed, $::failed failed"
     exit [expr {$::failed > 0}]

@@ -14,14 +14,6 @@ proc rejects {text count figure} {
     return [catch {decimator_bench::parse $text $count $figure}]
 }
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Runs the script in its own interpreter and returns its exit status and
 # output, with PATH replaced when one is given.
 proc run_script {args} {

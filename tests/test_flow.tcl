@@ -9,14 +9,6 @@ set scratch [file join $root build tests flow]
 source [file join $root tests harness.tcl]
 source $script
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]

@@ -8,14 +8,6 @@ set scratch [file join $root build tests logic_power]
 source [file join $root tests harness.tcl]
 source [file join $root tcl logic_power.tcl]
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 set report [read_case logic_power_report.txt]
 
 # ----------------------------------------------------------------------------
