@@ -222,7 +222,7 @@ The findings are listed in the following table.
        them unless ci_cpu is open. The conversion's time-out carries the margin. Three recorded
        attempts to cut the time points stopped five of twelve conversions (Design failures,
        section 1.25), so the cut is not made, and the last ``.ci/run`` on a clean clone took
-       247.6 CPU minutes (open items conversion_cpu and ci_cpu). The 2-core run was not
+       243.1 CPU minutes (open items conversion_cpu and ci_cpu). The 2-core run was not
        made.
    * - M1
      - The noise density at X and Y misses most of ota1's own noise, because in band the C1

@@ -104,8 +104,10 @@ CPU minutes (900 s). The same conversion took 1166 CPU s at typ in a run on a qu
 so the CPU seconds of one run follow the machine's load. Three recorded attempts to cut the time
 points (Design failures, section 1.25) reached 65,151 points at typ but stopped five of twelve
 conversions, so the deck keeps its settings. The whole `.ci/run` took 247.6 CPU minutes and
-45.1 minutes of wall time on 8 cores, with a fresh-clone `make` running beside it, against the
-budget of 120 CPU minutes; the seven conversions took 178 of them and the start-up grid 24. Both
+45.1 minutes of wall time on 8 cores, with a fresh-clone `make` running beside it, and 243.1 CPU
+minutes and 41.4 minutes alone on the next commit, which changed only tests and the CI script
+and gave the same figures, against the budget of 120 CPU minutes; the seven conversions took
+about 178 of them and the start-up grid 22 to 24. Both
 misses stand in `signoff/pending` (`conversion_cpu` and `ci_cpu`). Conversion runs, section 1,
 lists every run.
 
